@@ -1,0 +1,347 @@
+"""Channel bench"""
+
+import dataclasses
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+SLOT = 62.5e-9
+FRAME = 8 * SLOT
+TAPS = 16
+R_WIRE = 33.0
+
+# The logic's power is taken from the budget until the flow reports it.
+LOGIC_POWER_MW = 0.040
+
+RESET_RELEASE = 1.515e-6
+FIRST_FRAME = 1.5626e-6
+SWEEP_FIRST_FRAME = 4
+FRAMES = 40
+
+# Nodes of the sampling capacitors inside the channel
+C1_PLATES = ("xchannel.xsampler.c1p_t", "xchannel.xsampler.c1p_b", "xchannel.xsampler.c1n_t", "xchannel.xsampler.c1n_b")
+
+TRACES = {
+    "fire": "v(xchannel.fire)",
+    "smpl": "v(xchannel.smpl)",
+    "ce": "v(xchannel.ce)",
+    "manual": "v(manual)",
+    "done": "v(cal_done)",
+    "fail": "v(cal_fail)",
+    "tap3": "v(tap3)",
+    "tap2": "v(tap2)",
+    "tap1": "v(tap1)",
+    "tap0": "v(tap0)",
+    "coil_p": "v(coil_p)",
+    "coil_n": "v(coil_n)",
+    "c1p_t": f"v({C1_PLATES[0]})",
+    "c1p_b": f"v({C1_PLATES[1]})",
+    "c1n_t": f"v({C1_PLATES[2]})",
+    "c1n_b": f"v({C1_PLATES[3]})",
+    "i_wire": "i(vwire)",
+    "i_vdd": "i(vsupply)",
+    "i_drv": "i(vsupply_drv)",
+}
+
+
+class BenchError(RuntimeError):
+    """The channel run gave no usable figure."""
+
+
+@dataclasses.dataclass
+class Frame:
+    start: float
+    tap: int
+    manual: bool
+    calibrating: bool
+    edge: float
+    sample_off: float
+    coil_peak: float
+    coil_peak_mv: float
+    sample_mv: float
+
+
+@dataclasses.dataclass
+class Result:
+    sweep_mv: list
+    sample_off_ns: list
+    coil_peak_ns: float
+    step_ns: float
+    cal_tap: int
+    cal_fail: bool
+    sweep_peak_tap: int
+    nearest_tap: int
+    cal_peak_error_taps: float
+    tap_error: int
+    peak_error_taps: float
+    tap0_lead_taps: float
+    power_analog_mw: float
+    power_mw: float
+
+
+def logic_level(trace, vdd):
+    return trace > vdd / 2
+
+
+def read_tap(table, when, vdd):
+    bits = [waves.value_at(table["time"], table[f"tap{bit}"], when) > vdd / 2 for bit in range(4)]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def split_frames(table, vdd):
+    """Measure every whole frame: tap, sampling instant, wire edge, coil peak and the held sample."""
+    time = table["time"]
+    starts = waves.crossings(time, table["fire"], vdd / 2, "rise")
+    frames = []
+    for start in starts:
+        if start + FRAME > time[-1]:
+            break
+
+        # Find the wire edge and the ring's first lobe
+        current = table["i_wire"]
+        window = (time >= start) & (time <= start + SLOT)
+        full = current[window].max()
+        if full <= 0:
+            raise BenchError(f"no wire current in the frame at {start * 1e6:.3f} us")
+        edge = waves.first_crossing(time, current, full / 2, "rise", start - 5e-9, start + SLOT)
+        coil = table["coil_p"] - table["coil_n"]
+        peak_time, peak_value = waves.peak(time, coil, edge, edge + 12e-9)
+
+        # Take the sampling instant and the held sample
+        sample_off = waves.first_crossing(time, table["smpl"], vdd / 2, "fall", start, start + SLOT)
+        held = start + 2 * SLOT
+        across = [waves.value_at(time, table[name], held) for name in ("c1p_t", "c1p_b", "c1n_t", "c1n_b")]
+        sample = (across[0] - across[1]) - (across[2] - across[3])
+
+        frames.append(Frame(
+            start=start,
+            tap=read_tap(table, start + 1e-9, vdd),
+            manual=bool(waves.value_at(time, table["manual"], start) > vdd / 2),
+            calibrating=bool(waves.value_at(time, table["ce"], start + SLOT) > vdd / 2),
+            edge=edge,
+            sample_off=sample_off,
+            coil_peak=peak_time,
+            coil_peak_mv=peak_value * 1e3,
+            sample_mv=sample * 1e3,
+        ))
+    if not frames:
+        raise BenchError("no whole frame in the run")
+    return frames
+
+
+def sweep(frames):
+    """The last manual frame of every tap before calibration."""
+    by_tap = {}
+    for frame in frames:
+        if frame.manual and not frame.calibrating:
+            by_tap[frame.tap] = frame
+    missing = [tap for tap in range(TAPS) if tap not in by_tap]
+    if missing:
+        raise BenchError(f"the sweep has no frame for taps {missing}")
+    return [by_tap[tap] for tap in range(TAPS)]
+
+
+def figures(frames, table, vdd, vdd_drv):
+    """The channel's figures from its frames."""
+    swept = sweep(frames)
+    time = table["time"]
+
+    # Time the taps against each frame's own wire edge
+    sample_off = np.array([frame.sample_off - frame.edge for frame in swept])
+    coil_peak = float(np.median([frame.coil_peak - frame.edge for frame in swept]))
+    step = float(np.mean(np.diff(sample_off)))
+    if step <= 0:
+        raise BenchError(f"the sampling instants do not advance with the tap (mean step {step * 1e9:.3f} ns)")
+
+    # Read the calibration result at the end
+    end = time[-1]
+    if waves.value_at(time, table["done"], end) < vdd / 2:
+        raise BenchError("CAL_DONE is not set at the end of the run")
+    if waves.value_at(time, table["manual"], end) > vdd / 2:
+        raise BenchError("MANUAL is still set at the end of the run, so TAP is not the calibrated tap")
+    cal_tap = read_tap(table, end, vdd)
+    cal_fail = bool(waves.value_at(time, table["fail"], end) > vdd / 2)
+
+    sweep_mv = [frame.sample_mv for frame in swept]
+    sweep_peak_tap = int(np.argmax(sweep_mv))
+    nearest_tap = int(np.argmin(np.abs(sample_off - coil_peak)))
+
+    # Average the power over whole frames after calibration
+    done_at = waves.first_crossing(time, table["done"], vdd / 2, "rise", time[0], end)
+    after = [frame.start for frame in frames if frame.start > done_at]
+    if len(after) < 2:
+        raise BenchError("fewer than two whole frames after CAL_DONE to average the power over")
+    start, stop = after[0], after[-1]
+    supply = -(vdd * waves.average(time, table["i_vdd"], start, stop) + vdd_drv * waves.average(time, table["i_drv"], start, stop))
+    wire = R_WIRE * waves.average(time, table["i_wire"] ** 2, start, stop)
+    power_analog_mw = (supply - wire) * 1e3
+
+    return Result(
+        sweep_mv=sweep_mv,
+        sample_off_ns=list(sample_off * 1e9),
+        coil_peak_ns=coil_peak * 1e9,
+        step_ns=step * 1e9,
+        cal_tap=cal_tap,
+        cal_fail=cal_fail,
+        sweep_peak_tap=sweep_peak_tap,
+        nearest_tap=nearest_tap,
+        cal_peak_error_taps=abs(sample_off[cal_tap] - coil_peak) / step,
+        tap_error=abs(cal_tap - sweep_peak_tap),
+        peak_error_taps=abs(sample_off[sweep_peak_tap] - coil_peak) / step,
+        tap0_lead_taps=(coil_peak - sample_off[0]) / step,
+        power_analog_mw=power_analog_mw,
+        power_mw=power_analog_mw + LOGIC_POWER_MW,
+    )
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def stimulus(vdd):
+    """TAP_SET and MANUAL for a 16-tap sweep during the wait, changed at s3 of the frame before."""
+    edge = 100e-12
+    setting = {bit: [(0.0, 0.0)] for bit in range(4)}
+    for tap in range(TAPS):
+        change = FIRST_FRAME + (SWEEP_FIRST_FRAME + tap - 1) * FRAME + 3 * SLOT
+        for bit in range(4):
+            level = vdd * ((tap >> bit) & 1)
+            setting[bit] += [(change, setting[bit][-1][1]), (change + edge, level)]
+    manual_off = FIRST_FRAME + (SWEEP_FIRST_FRAME + TAPS - 1) * FRAME + 3 * SLOT
+    manual = [(0.0, vdd), (manual_off, vdd), (manual_off + edge, 0.0)]
+    return {bit: pwl(points) for bit, points in setting.items()}, pwl(manual)
+
+
+def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
+    settings, manual = stimulus(vdd)
+    stop = FIRST_FRAME + FRAMES * FRAME
+    saves = " ".join(TRACES.values())
+    names = " ".join(TRACES.values())
+    lines = [
+        "MI channel from a supply ramp",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *(f'.include "{ROOT / "spice" / name}"' for name in ("delay_line.spice", "sampler.spice", "mi_channel.spice")),
+        f'.include "{ROOT / "benches" / "mi_head.spice"}"',
+        f".param vdd={vdd} vdd_drv={vdd_drv}",
+        f'.model mi_logic_cosim d_cosim simulation="{cosim}"',
+        "",
+        "* Ramp the supplies",
+        f"vsupply vdd 0 pwl(0 0 1u {vdd})",
+        f"vsupply_drv vdd_drv 0 pwl(0 0 1u {vdd_drv})",
+        "",
+        "* Drive the inputs through their source impedance",
+        f"vclk clk_src 0 pulse(0 {vdd} 0 200p 200p {SLOT / 2 - 200e-12:.6g} {SLOT:.6g})",
+        "rclk clk_src clk 50",
+        "cclk clk 0 20f",
+        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 200e-12:.6g} {vdd})",
+        "rrst rst_src rst_n 1k",
+        f"vmanual manual_src 0 {manual}",
+        "rmanual manual_src manual 1k",
+        *(f"vset{bit} set{bit}_src 0 {settings[bit]}\nrset{bit} set{bit}_src tap_set{bit} 1k" for bit in range(4)),
+        "ibias vdd ibias 10u",
+        "",
+        "* Channel and head",
+        "xchannel vdd vdd_drv 0 clk rst_n ibias manual tap_set3 tap_set2 tap_set1 tap_set0",
+        "+ wire coil_p coil_n tap3 tap2 tap1 tap0 cal_done cal_fail vout_p vout_n mi_channel",
+        "vwire wire wire_head 0",
+        "xhead wire_head coil_p coil_n 0 mi_head",
+        "cout_p vout_p 0 50f",
+        "cout_n vout_n 0 50f",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save {saves}",
+        f"tran 50p {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table_path} {names}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def column_names():
+    return list(TRACES.values())
+
+
+def rename(table):
+    return {"time": table["time"], **{key: table[name] for key, name in TRACES.items()}}
+
+
+def run(folder, header, netlist, cosim, vdd, vdd_drv):
+    folder = Path(folder)
+    table_path = folder / "channel.txt"
+    deck_path = folder / "channel.spice"
+    deck_path.write_text(deck(header, netlist, cosim, vdd, vdd_drv, table_path))
+    table_path.unlink(missing_ok=True)
+
+    print(f"channel: simulating {FRAMES} frames at {vdd} V", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {folder / 'ngspice.log'}")
+    return rename(waves.read_table(table_path, column_names()))
+
+
+def report(result):
+    for tap, (mv, off) in enumerate(zip(result.sweep_mv, result.sample_off_ns)):
+        print(f"sweep tap {tap:2d}: sample {mv:8.2f} mV at {off:6.3f} ns after the wire edge")
+    print(f"coil peak {result.coil_peak_ns:.3f} ns after the wire edge, mean tap step {result.step_ns:.3f} ns")
+    print(f"cal_tap = {result.cal_tap}")
+    print(f"cal_fail = {int(result.cal_fail)}")
+    print(f"sweep_peak_tap = {result.sweep_peak_tap}")
+    print(f"nearest_tap = {result.nearest_tap}")
+    print(f"cal_peak_error_taps = {result.cal_peak_error_taps:.4f}")
+    print(f"tap_error = {result.tap_error}")
+    print(f"peak_error_taps = {result.peak_error_taps:.4f}")
+    print(f"tap0_lead_taps = {result.tap0_lead_taps:.4f}")
+    print(f"power_analog_mw = {result.power_analog_mw:.4f}")
+    print(f"power_logic_mw = {LOGIC_POWER_MW:.4f}")
+    print(f"power_mw = {result.power_mw:.4f}")
+
+
+def write_sweep(path, result):
+    lines = ["tap,sample_mv,sample_off_ns"]
+    lines += [f"{tap},{mv:.4f},{off:.4f}" for tap, (mv, off) in enumerate(zip(result.sweep_mv, result.sample_off_ns))]
+    lines += [f"# coil_peak_ns={result.coil_peak_ns:.4f} cal_tap={result.cal_tap} step_ns={result.step_ns:.4f}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        vdd_drv = float(os.environ.get("SIGNOFF_VDD_DRV") or vdd)
+        cosim = ROOT / "build" / "rtl" / "mi_logic_cosim.so"
+        if not cosim.is_file():
+            raise BenchError(f"{cosim} is missing; run make rtl")
+        table = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), cosim, vdd, vdd_drv)
+        frames = split_frames(table, vdd)
+        print(f"channel: measured {len(frames)} frames", flush=True)
+        result = figures(frames, table, vdd, vdd_drv)
+    except (BenchError, waves.WaveError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    write_sweep(folder / "sweep.csv", result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
