@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -24,8 +25,11 @@ FIRST_FRAME = 1.5626e-6
 SWEEP_FIRST_FRAME = 4
 FRAMES = 40
 
-# Nodes of the sampling capacitors inside the channel
-C1_PLATES = ("xchannel.xsampler.c1p_t", "xchannel.xsampler.c1p_b", "xchannel.xsampler.c1n_t", "xchannel.xsampler.c1n_b")
+# ngspice takes the print step as its largest time step, so it is kept at 0.5 ns and the edges refine it.
+MAX_STEP = 0.5e-9
+
+# C1 plates inside the sampler, coil side and reference side of each half
+C1_PLATES = ("xchannel.xsampler.xp", "xchannel.xsampler.yp", "xchannel.xsampler.xn", "xchannel.xsampler.yn")
 
 TRACES = {
     "fire": "v(xchannel.fire)",
@@ -40,10 +44,10 @@ TRACES = {
     "tap0": "v(tap0)",
     "coil_p": "v(coil_p)",
     "coil_n": "v(coil_n)",
-    "c1p_t": f"v({C1_PLATES[0]})",
-    "c1p_b": f"v({C1_PLATES[1]})",
-    "c1n_t": f"v({C1_PLATES[2]})",
-    "c1n_b": f"v({C1_PLATES[3]})",
+    "c1p_coil": f"v({C1_PLATES[0]})",
+    "c1p_ref": f"v({C1_PLATES[1]})",
+    "c1n_coil": f"v({C1_PLATES[2]})",
+    "c1n_ref": f"v({C1_PLATES[3]})",
     "i_wire": "i(vwire)",
     "i_vdd": "i(vsupply)",
     "i_drv": "i(vsupply_drv)",
@@ -116,7 +120,7 @@ def split_frames(table, vdd):
         # Take the sampling instant and the held sample
         sample_off = waves.first_crossing(time, table["smpl"], vdd / 2, "fall", start, start + SLOT)
         held = start + 2 * SLOT
-        across = [waves.value_at(time, table[name], held) for name in ("c1p_t", "c1p_b", "c1n_t", "c1n_b")]
+        across = [waves.value_at(time, table[name], held) for name in ("c1p_coil", "c1p_ref", "c1n_coil", "c1n_ref")]
         sample = (across[0] - across[1]) - (across[2] - across[3])
 
         frames.append(Frame(
@@ -258,7 +262,8 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         ".control",
         "set num_threads=1",
         f"save {saves}",
-        f"tran 50p {stop:.6g}",
+        "option klu",
+        f"tran {MAX_STEP:.6g} {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {table_path} {names}",
@@ -276,19 +281,27 @@ def rename(table):
     return {"time": table["time"], **{key: table[name] for key, name in TRACES.items()}}
 
 
+FATAL = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unable to open", "too few parameters",
+         "too many parameters", "no such command", "undefined parameter")
+
+
 def run(folder, header, netlist, cosim, vdd, vdd_drv):
     folder = Path(folder)
     table_path = folder / "channel.txt"
     deck_path = folder / "channel.spice"
+    log_path = folder / "ngspice.log"
     deck_path.write_text(deck(header, netlist, cosim, vdd, vdd_drv, table_path))
     table_path.unlink(missing_ok=True)
 
-    print(f"channel: simulating {FRAMES} frames at {vdd} V", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith("error")]
+    print(f"channel: simulating {FRAMES} frames at {vdd} V, log in {log_path}", flush=True)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"channel: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", flush=True)
+    errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
+              if line.strip().lower().startswith(FATAL) or "aborted" in line.lower()]
     if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {folder / 'ngspice.log'}")
+        raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {log_path}")
     return rename(waves.read_table(table_path, column_names()))
 
 

@@ -1,0 +1,86 @@
+Detector offset by successive approximation in one transient
+
+.include spice/sampler.spice
+
+.param s_first = 8m
+.param level_a = 0.1
+
+vdd vdd 0 {vdd}
+
+* Phases of the channel
+* Time 0 lies 150 ns into a frame B, inside HOLD, so the operating point has the op-amp at unity
+* feedback. The first frame A starts at 350 ns.
+vhold hold_s 0 pulse {vdd} 0 37.5n 0.5n 0.5n 405.75n 500n
+vrst rst_s 0 pulse 0 {vdd} 443.75n 0.5n 0.5n 93.25n 1000n
+vamp amp_s 0 pulse 0 {vdd} 68.75n 0.5n 0.5n 155.75n 500n
+vpol pol_s 0 pulse {vdd} 0 412.5n 0.5n 0.5n 499.5n 1000n
+vstb stb_s 0 pulse 0 {vdd} 225n 0.5n 0.5n 62n 1000n
+vsmp smp_s 0 pulse 0 {vdd} 256.25n 0.5n 0.5n 103.25n 500n
+vcmc cmc_s 0 pulse {vdd} 0 37.5n 0.5n 0.5n 374.5n 500n
+vce ce_s 0 {vdd}
+
+* Buffer the phases as the channel does
+xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+xbrst rst_s 0 0 vdd vdd rst2 sky130_fd_sc_hd__buf_2
+xbamp amp_s 0 0 vdd vdd amp sky130_fd_sc_hd__buf_2
+xbpol pol_s 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
+xbstb stb_s 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
+xbcmc cmc_s 0 0 vdd vdd cmclk sky130_fd_sc_hd__buf_2
+xicmc cmclk 0 0 vdd vdd cmclk_b sky130_fd_sc_hd__inv_2
+xbsmp smp_s 0 0 vdd vdd smpl sky130_fd_sc_hd__buf_4
+xismp smpl 0 0 vdd vdd smpl_b sky130_fd_sc_hd__inv_2
+
+* Coil levels
+* Frame A holds level_a and frame B level_a plus the search's step. The level changes only while
+* the envelope is zero, and the envelope spans the sample with 5 ns edges.
+venv env 0 pulse 0 1 290n 5n 5n 210n 500n
+vsel sel 0 pulse 0 1 650n 5n 5n 495n 1000n
+bcoil coil_a coil_b v = v(env) * ({level_a} + v(sel) * v(diff))
+rcoil_p coil_a coil_p 20
+rcoil_n coil_b coil_n 20
+xrfb_p coil_p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_n coil_n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+
+* Detector
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcm vdd 0 sampler
+xota sum_p sum_n out_p out_n vcm cmclk cmclk_b vdd 0 ota
+xcomp out_p out_n strobe comp comp_b vdd 0 comparator
+xload comp 0 0 vdd vdd comp_l sky130_fd_sc_hd__buf_1
+
+* Start the common-mode feedback at its settled charge
+* The op-amp's switched-capacitor sense nodes have no DC path. Each is tied through 1 Gohm to
+* the level that its capacitors settle to, which fixes the operating point and fades in transient.
+bsettle1 settled1 0 v = (v(xota.v1p) + v(xota.v1n))/2 - v(xota.vref1) + v(xota.vbp1)
+rsettle1 settled1 xota.cmc1s 1e9
+bsettle2 settled2 0 v = (v(out_p) + v(out_n))/2 - v(vcm) + v(xota.vbp2)
+rsettle2 settled2 xota.cmc2s 1e9
+.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(sum_p)={vdd/2} v(sum_n)={vdd/2}
+
+* Successive approximation
+* COMP is read at mid-s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
+* step halves with each decision. Master and slave holds keep the update free of a loop.
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
+vupd upd 0 pulse 0 1 320n 0.5n 0.5n 5n 1000n
+vcpy cpy 0 pulse 0 1 340n 0.5n 0.5n 5n 1000n
+bnext next 0 v = v(diff) - (2*u(v(comp) - {vdd/2}) - 1) * {s_first}
++ * u(time - 820n) * pow(0.5, floor((time - 820n)/1u))
+smaster next master upd 0 hold_switch
+cmaster master 0 1p
+emaster master_buf 0 master 0 1
+sslave master_buf diff cpy 0 hold_switch
+cslave diff 0 1p
+
+* Loosen the truncation-error tolerance to fit the run budget
+* The found threshold moved by under 0.001 mV against the default in trial runs.
+.options trtol=10
+
+.control
+set num_threads=1
+save v(diff)
+tran 5n 7.36u
+meas tran final_diff find v(diff) at=7.35u
+let offset_mv = final_diff * 1000
+print offset_mv
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and by arithmetic. Each
+finding below gives the case that failed, its severity, the fix and the test or run
+that covers it now. Rows R1 to R10 come from the first review, rows S1 to S3 from the
+second. The channel, taps, opamp_ac, startup, offset and noise benches named here
+are entries of ``signoff/mi_channel.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ring sampled at 51, 87, 100 and 91 mV kept tap 0, because the stop rule
+       and the circuit's sign disagreed.
+     - high
+     - One sign chain for circuit, logic and search. Frame A samples tap k with POL
+       low, frame B tap k+1 with POL high, and COMP = 1 means the samples still rise.
+     - ``tests/test_search.py`` runs ``rtl/mi_logic.sv`` in Icarus and the Python rule
+       on the cases in ``tests/cases/search`` (tap 2, tap 0, tap 15 with CAL_FAIL,
+       tap 14). The channel bench's calibration rows.
+   * - R2
+     - CDS freezes kT/C of C0 and the op-amp's noise in every HOLD, which a
+       four-term estimate left out.
+     - high
+     - One ``.noise`` run a phase, HOLD of both frames included. C0 is 3 pF a side.
+     - The noise bench prints every term beside ``noise_uv``. The detector_noise row.
+   * - R3
+     - Phase margin was judged only at the AMP feedback factors, not at unity
+       feedback in HOLD and reset, and the common-mode loop had no DC path in AC.
+     - high
+     - opamp_ac breaks every loop, HOLD and reset at unity feedback included, and
+       holds the CMFB capacitors at their settled voltages.
+     - The three phase-margin rows, which judge every printed value.
+   * - R4
+     - A magnitude printed a sample hides a large offset, and a static input misses
+       the switch asymmetries that the pair does not cancel.
+     - high
+     - ``offset_mv`` is the signed Vs(k+1) - Vs(k) at which COMP flips, fed at COIL_P
+       and COIL_N through the head's resistance with the channel's own phases, found
+       inside one transient and printed once.
+     - The detector_offset row (sigma of 30 samples).
+   * - R5
+     - Unequal settling in frames A and B gives an input-referred error near a 100 mV
+       sample that a search near zero input cannot see.
+     - medium
+     - GBW 30 MHz, 70 dB and settling to 99.5 % in AMP. The offset bench works around
+       a 100 mV sample in both frames.
+     - The offset bench's common level, and ``gain_db`` and ``gbw_mhz`` beside the
+       margins in opamp_ac.
+   * - R6
+     - Nothing tied the calibrated tap to the induced-voltage peak, so a sweep peak
+       that lags by a tap could leave calibration two taps off.
+     - high
+     - ``cal_peak_error_taps`` judges the calibrated tap against the coil voltage's
+       peak in the same run.
+     - Rows calibration_peak_typical and calibration_peak.
+   * - R7
+     - The model's chosen tap needed a transistor search that no short bench had.
+     - medium
+     - One channel command bench runs the sweep, the search and, once it exists, the
+       model.
+     - Rows model_amplitude and model_tap. The model is not built yet, so both stand
+       in ``signoff/pending``.
+   * - R8
+     - ``at`` sweeps replaced the typical point, so 1.8 V and 27 C were never run.
+     - medium
+     - The ``at`` lists hold 1.8 V and 27 C.
+     - Rows tap_step and the three phase-margin rows.
+   * - R9
+     - The channel's 40 frames and an offset search of separate decisions took longer
+       than planned.
+     - medium
+     - The channel bench has ``minutes = 45``, and the offset search is a successive
+       approximation inside one transient.
+     - The CPU times recorded under ``runs/``.
+   * - R10
+     - ``power_mw`` from VDD alone missed the driver's supply and half-on buffers behind
+       1.0 V bridges.
+     - low
+     - ``power_mw`` takes VDD and VDD_DRV less the wire's dissipation, and every bridge
+       drives to ``{vdd}``.
+     - Row supply_power.
+   * - S1
+     - With every tap opening after the ring's peak, tap 0 is kept and is also the
+       tap nearest the peak, so both tap differences read 0 while 35 % of the
+       amplitude is lost.
+     - high
+     - ``cal_peak_error_taps`` is the time from the calibrated tap's switch turn-off to
+       the coil voltage's peak divided by the measured tap step. ``tap0_lead_taps``
+       gives how far tap 0 opens ahead of the peak.
+     - Rows calibration_peak_typical and calibration_peak, and the project's row
+       tap0_lead (at least one tap).
+   * - S2
+     - A fast supply ramp couples current into the beta multiplier's gate lines and
+       starts it without the start-up circuit, so a dead start-up circuit passes.
+     - high
+     - The startup bench also starts at full supply from the zero-current state and
+       reports the worse settling time.
+     - Row bias_startup.
+   * - S3
+     - ``power_mw`` left out the logic, and a 3 ohm driver alone costs about 0.94 mW.
+     - medium
+     - ``power_mw`` adds the logic's 40 uW budget until the flow reports its power, and
+       the driver's last stage is sized near 1 ohm.
+     - Row supply_power. The flow's power report is not built yet and stands in
+       ``signoff/pending``.

@@ -1,0 +1,116 @@
+Design failures
+===============
+
+Each failure met while designing the channel is kept here with its cause and fix.
+
+Op-amp
+------
+
+Second stage latched at unity feedback
+   A common-source second stage latched when the op-amp was closed at unity feedback
+   with a low input common mode. The input pair turned off, the first stage's output
+   rose and pulled the outputs further down. The second stage is now a differential
+   pair with its own tail, and the first stage has a common-mode loop of its own.
+
+Positive common-mode loop
+   The second stage's tail sat near triode at 0.18 V, so the output common-mode loop
+   had a gain of about -150 with the wrong sign. The first stage's common-mode target
+   was raised by 0.3 V (resistor RREP) and the tails were made longer.
+
+Outputs latched high
+   The first stage's common-mode feedback acted on the sinks and could not make up a
+   shortfall of the top sources, which starved the cascode. The feedback now steers a
+   large share of the top PMOS sources.
+
+Bias stuck near zero at 1.62 V
+   With pfet_01v8 (threshold near 1 V at the slow corner) the beta multiplier had an
+   operating point near zero current. The core and its mirrors use LVT PMOS devices.
+
+Slow common-mode start-up
+   VCM came from a 55 kohm divider and settled slowly against C0 and its decoupling
+   capacitor. The divider now draws 16 uA.
+
+Common-mode injection corrupted the loop gain
+   In the AC bench, single-ended Tian quantities were disturbed by the common-mode
+   injection run at the same time. The bench takes differential quantities and a form
+   of the double-injection formula that divides by nothing near zero.
+
+Model bin with a negative saturation velocity
+   A pfet_01v8 of 3.5 um fingers at L = 1 um falls in a model bin whose saturation
+   velocity is negative, and ngspice stops with a BSIM fatal error. Fingers of 3 or
+   5 um are used.
+
+Sampler and comparator
+----------------------
+
+Comparator hysteresis
+   The NAND latch loaded the StrongARM outputs differently in each of its states, which
+   gave more than 3 mV of hysteresis. Inverters now buffer the StrongARM outputs, and a
+   NOR latch follows them.
+
+Gain error in frame B
+   The C2c select switch sat on the output side, so its injected charge followed the
+   held output and cost 6 % of frame B's gain, or -5.5 mV at the input. The select
+   switches now sit on the summing-node side, where they always open at the same level.
+
+Break-before-make margin
+   The HOLD edges relied on a delay cell with about 0.3 ns of margin to open one switch
+   before the next closed. Each enable now waits for the driven gate of the other.
+
+Successive-approximation step halved
+   In the offset bench, charge sharing between the master and slave holds halved every
+   step of the search. The master hold is buffered.
+
+Op-amp outputs at the rail in the benches
+   The operating point at unity feedback put the op-amp's outputs at a rail and pulled
+   VCM to 0.62 V. The offset and noise benches start at mid-HOLD, tie the op-amp's
+   common-mode sense nodes to their settled charge through 1 Gohm, and set nodesets.
+
+Comparator noise
+   The first comparator sizing gave 440 uV at the input of the detector. The input pair
+   is now W 32 um and the tail W 1 um L 1 um, which gives 40 uV.
+
+Delay line, tap MUX and wire driver
+-----------------------------------
+
+Bias pulled along the line
+   With the starving transistor next to each stage's output, every turn-on pulled VBN
+   down, so later stages ran up to 7 % faster. A 5 pF decoupling capacitor still left
+   3 %. The starving transistors now sit at the rails, and 200 fF holds each bias line.
+
+Second inverter tripping near threshold
+   A standard-threshold second inverter switched slowly at ss, 1.62 V and 0 C, which
+   added 0.44 ns a stage (0.16 ns at tt). An LVT inverter with a strong PMOS cut the
+   step's spread over corners.
+
+Steps alternating with the code
+   Taps wired straight into the transmission-gate tree saw the selected branch's load
+   on even or odd taps only, so steps alternated between 1.43 and 1.50 ns. One inverter
+   a tap now isolates the line from the tree.
+
+Skew between SMPL and SMPL_B
+   An always-on transmission gate in the SMPL path made SMPL fall 94 ps after SMPL_B
+   rose (147 ps at ss_cold). Without it, and with resized gates, the two cross within
+   3 ps.
+
+Driver on-resistance
+   The kit's junction-area template gave 1.16 ohm at 3300 um, so the output PMOS is
+   3840 um wide for 1.0 ohm.
+
+FIRE pulse shorter than SW in the taps bench
+   A FIRE pulse that ended before SW let SMPL rise and fall twice a slot. FIRE now stays
+   high until SW falls, as in slot s0.
+
+Channel and benches
+-------------------
+
+Print step taken as the largest time step
+   ngspice uses the transient's print step as its largest time step when none is given,
+   so ``tran 50p`` in the channel bench forced at least 400,000 points and ran past an
+   hour. The print step is 0.5 ns and the edges refine the step, and KLU cut a further
+   quarter of the run time.
+
+Benches over their time budget
+   The channel bench takes about 20 CPU minutes at tt against 15, the taps bench about
+   35 s a run against 30 s, and the offset bench about 31 s a sample against 20 s (all on
+   a shared machine). The records are in ``runs/cpu_time.rst``.

@@ -1,0 +1,119 @@
+* Sampler with correlated double sampling
+
+.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE SUM_P SUM_N OUT_P OUT_N VCM VDD VSS
+
+* Capacitors
+* C1 top plates face the reference and the summing nodes, C0 top plates the op-amp inputs.
+* C2 and C2c keep their bottom plates on the outputs and switch at their top plates, where every
+* switch opens at the summing-node level, so its charge injection does not follow the held output.
+xcaps yp xp yn xn i2p OUT_N i2n OUT_P c2p OUT_N c2n OUT_P SUM_P vgp SUM_N vgn VSS cap_bank
+
+* Track the coil
+* The coil-side gates open after the C1 top plates are isolated, so their injection needs no balance.
+xs1p COIL_P xp track track_b VDD VSS tgate wn=60 wp=20
+xs1n COIL_N xn track track_b VDD VSS tgate wn=60 wp=20
+
+* Sample on the tap edge
+* The NMOS carries the tracking current and sets the instant. The PMOS is small because the plate
+* is always at VCM when it opens, so its injection is the same in both frames of a pair.
+xs2p yp VCM SMPL SMPL_B VDD VSS tgate wn=60 wp=20
+xs2n yn VCM SMPL SMPL_B VDD VSS tgate wn=60 wp=20
+
+* Transfer C1 with the sign that POL selects
+xs3p xp VCM AMP amp_b2 VDD VSS tgate wn=10 wp=17.5
+xs3n xn VCM AMP amp_b2 VDD VSS tgate wn=10 wp=17.5
+xstp yp vgp straight straight_b VDD VSS tgate wn=10 wp=17.5
+xstn yn vgn straight straight_b VDD VSS tgate wn=10 wp=17.5
+xcrp yp vgn cross cross_b VDD VSS tgate wn=10 wp=17.5
+xcrn yn vgp cross cross_b VDD VSS tgate wn=10 wp=17.5
+
+* Store the op-amp offset on C0 at unity feedback
+* The switches are wide because their resistance and C0 add a pole inside the op-amp's loop.
+xshp vgp VCM hs hs_b VDD VSS tgate wn=20 wp=35
+xshn vgn VCM hs hs_b VDD VSS tgate wn=20 wp=35
+xsfp SUM_P OUT_N hs hs_b VDD VSS tgate wn=40 wp=70
+xsfn SUM_N OUT_P hs hs_b VDD VSS tgate wn=40 wp=70
+
+* Close the feedback through C2 or C2c
+xs2ip i2p vgp int_en int_en_b VDD VSS tgate wn=20 wp=35
+xs2in i2n vgn int_en int_en_b VDD VSS tgate wn=20 wp=35
+xs2cp c2p vgp cal_en cal_en_b VDD VSS tgate wn=20 wp=35
+xs2cn c2n vgn cal_en cal_en_b VDD VSS tgate wn=20 wp=35
+
+* Empty C2c
+xsrp c2p OUT_N rst_en rst_en_b VDD VSS tgate wn=10 wp=17.5
+xsrn c2n OUT_P rst_en rst_en_b VDD VSS tgate wn=10 wp=17.5
+
+* Invert the phases
+xihold HOLD VSS VSS VDD VDD hold_b sky130_fd_sc_hd__inv_1
+xice CE VSS VSS VDD VDD ce_b sky130_fd_sc_hd__inv_1
+xirst RST2 VSS VSS VDD VDD rst_b sky130_fd_sc_hd__inv_1
+xiamp AMP VSS VSS VDD VDD amp_b sky130_fd_sc_hd__inv_1
+xiamp2 AMP VSS VSS VDD VDD amp_b2 sky130_fd_sc_hd__inv_1
+xipol POL VSS VSS VDD VDD pol_b sky130_fd_sc_hd__inv_1
+
+* Interlock HOLD with the feedback capacitor
+* Each enable waits for the driven gate of the other, so C2c leaves the summing node before
+* the unity-feedback switches close and returns only after they have opened.
+xhs hold_b cal_en int_en VSS VSS VDD VDD hs0 sky130_fd_sc_hd__nor3_1
+xihs hs0 VSS VSS VDD VDD hs_b sky130_fd_sc_hd__inv_2
+xhsd hs_b VSS VSS VDD VDD hs sky130_fd_sc_hd__inv_2
+xcal HOLD hs ce_b VSS VSS VDD VDD cal_en0 sky130_fd_sc_hd__nor3_1
+xical cal_en0 VSS VSS VDD VDD cal_en_b sky130_fd_sc_hd__inv_1
+xcald cal_en_b VSS VSS VDD VDD cal_en sky130_fd_sc_hd__inv_1
+xint HOLD hs CE VSS VSS VDD VDD int_en0 sky130_fd_sc_hd__nor3_1
+xiint int_en0 VSS VSS VDD VDD int_en_b sky130_fd_sc_hd__inv_1
+xintd int_en_b VSS VSS VDD VDD int_en sky130_fd_sc_hd__inv_1
+xrst rst_b cal_en VSS VSS VDD VDD rst_en sky130_fd_sc_hd__nor2_1
+xirsten rst_en VSS VSS VDD VDD rst_en_b sky130_fd_sc_hd__inv_1
+
+* Select the sign
+xstr amp_b POL VSS VSS VDD VDD straight sky130_fd_sc_hd__nor2_1
+xistr straight VSS VSS VDD VDD straight_b sky130_fd_sc_hd__inv_1
+xcrs amp_b pol_b VSS VSS VDD VDD cross sky130_fd_sc_hd__nor2_1
+xicrs cross VSS VSS VDD VDD cross_b sky130_fd_sc_hd__inv_1
+
+* Interlock the coil-side gates with the transfer
+* The coil-side gates close only after both sign switches have opened.
+xtrk HOLD straight cross VSS VSS VDD VDD track0 sky130_fd_sc_hd__nor3_1
+xitrk track0 VSS VSS VDD VDD track_b sky130_fd_sc_hd__inv_2
+xtrkd track_b VSS VSS VDD VDD track sky130_fd_sc_hd__inv_2
+
+* Wire loads, estimates
+cwxp xp VSS 10f
+cwxn xn VSS 10f
+cwyp yp VSS 10f
+cwyn yn VSS 10f
+cwvgp vgp VSS 15f
+cwvgn vgn VSS 15f
+cwi2p i2p VSS 5f
+cwi2n i2n VSS 5f
+cwc2p c2p VSS 5f
+cwc2n c2n VSS 5f
+cwsump SUM_P VSS 5f
+cwsumn SUM_N VSS 5f
+cwtrack track VSS 10f
+cwtrackb track_b VSS 10f
+cwhs hs VSS 10f
+cwhsb hs_b VSS 10f
+cwcal cal_en VSS 5f
+cwcalb cal_en_b VSS 5f
+cwint int_en VSS 5f
+cwintb int_en_b VSS 5f
+cwrst rst_en VSS 3f
+cwrstb rst_en_b VSS 3f
+cwstr straight VSS 3f
+cwstrb straight_b VSS 3f
+cwcrs cross VSS 3f
+cwcrsb cross_b VSS 3f
+cwampb amp_b2 VSS 3f
+cwholdb hold_b VSS 2f
+cwceb ce_b VSS 2f
+cwrstb0 rst_b VSS 2f
+cwampb0 amp_b VSS 2f
+cwpolb pol_b VSS 2f
+cwhs0 hs0 VSS 2f
+cwcal0 cal_en0 VSS 2f
+cwint0 int_en0 VSS 2f
+cwtrack0 track0 VSS 2f
+.ends sampler
