@@ -114,3 +114,10 @@ Benches over their time budget
    The channel bench takes about 20 CPU minutes at tt against 15, the taps bench about
    35 s a run against 30 s, and the offset bench about 31 s a sample against 20 s (all on
    a shared machine). The records are in ``runs/cpu_time.rst``.
+
+Marginal decision at the slow corner
+   At ss_cold the sampling switches and the coil's 40 ohm track C1 with a time constant
+   near 0.5 ns, so the sampled amplitude peaks later than the coil voltage, between taps
+   2 and 3. Their samples differ by 0.24 mV, under the detector's offset, and the search
+   kept tap 3, 1.13 taps from the coil voltage's peak. The switches' tracking lag must
+   shrink. Until then calibration_peak stands in ``signoff/pending``.

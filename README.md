@@ -22,7 +22,24 @@ The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns
 
 The figures below come from the schematics with junction areas and estimated wire loads. Each names the run that made it.
 
-RESULTS_TABLE
+All figures come from one run of `make test` on a fresh clone, which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
+
+| Specification row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.17 | 1.13 | 0.07 | channel | met at tt and ff_hot, missed at ss_cold |
+| Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 1 | 0 | channel | met |
+| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.15 | 1.85 | 2.04 | channel | met |
+| Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.14 | | | channel | met |
+| Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.30 to 1.50 | 1.34 to 1.52 | 1.28 to 1.53 | taps | met |
+| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 80.1 | 83.1 | 77.1 | opamp_ac | met |
+| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 81.4 | 84.3 | 78.8 | opamp_ac | met |
+| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 101.3 | 102.4 | 100.6 | opamp_ac | met |
+| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.11 | 4.17 | 3.36 | startup | met |
+| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 0.98 | 0.99 | 1.13 | offset | met |
+| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 371 | 290 | 454 | noise | missed at tt and ff_hot |
+| Model against transistors | 5 %, 1 tap | | | | channel | the model is not built yet |
+
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2 at tt and ff_hot. At ss_cold the samples at taps 2 and 3 differ by 0.24 mV, and the search keeps tap 3 (`runs/calibration_peak.rst`).
 
 The tap sweep and the calibrated tap at tt, from `make channel`:
 
