@@ -31,9 +31,12 @@ also ran the other benches of the same ``signoff run``.
      - ``signoff sim signoff/mi_channel.toml taps --corner tt -j 8``
    * - Whole CI
      - 35 min on 8 cores
-     - 1779 s (29.7 min) of wall time, of which ``signoff run`` took about 26 min
-     - ``bash .ci/run`` on a fresh clone with an empty HOME, which ended in a failed
-       ``signoff run`` (calibration_peak at ss_cold was not yet in ``signoff/pending``)
+     - 1683 s (28.1 min) of wall time, ending SIGNOFF OPEN with 44 tests passed
+     - ``bash .ci/run`` on a fresh clone with an empty HOME and CI=true
+   * - Whole CI, earlier run
+     - 35 min on 8 cores
+     - 1779 s (29.7 min), ending SIGNOFF FAIL
+     - the same, before calibration_peak at ss_cold was listed in ``signoff/pending``
 
 The channel bench is over its budget. ngspice spends about 20 ms a time point on the
 channel's 600-odd transistors and kit cells, and a 40-frame run needs about 64,000
