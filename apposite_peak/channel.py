@@ -23,10 +23,16 @@ LOGIC_POWER_MW = 0.040
 RESET_RELEASE = 1.515e-6
 FIRST_FRAME = 1.5626e-6
 SWEEP_FIRST_FRAME = 4
-FRAMES = 40
+WAIT_FRAMES = 24
 
-# ngspice takes the print step as its largest time step, so it is kept at 0.5 ns and the edges refine it.
-MAX_STEP = 0.5e-9
+# Size the run for the longest search, 16 steps of two frames, and stop it a few frames after CAL_DONE
+FRAMES = WAIT_FRAMES + 2 * TAPS + 8
+DONE_DELAY = 1e-6
+
+# ngspice takes the print step as its largest time step. The ring and the sampling edges hold
+# the step near 50 ps by the truncation-error control alone, so the largest step only sets the
+# step between them. CHANNEL_MAX_STEP_NS sets it for the runs that check this choice.
+MAX_STEP = float(os.environ.get("CHANNEL_MAX_STEP_NS", "2.5")) * 1e-9
 
 # C1 plates inside the sampler, coil side and reference side of each half
 C1_PLATES = ("xchannel.xsampler.xp", "xchannel.xsampler.yp", "xchannel.xsampler.xn", "xchannel.xsampler.yn")
@@ -85,6 +91,7 @@ class Result:
     tap_error: int
     peak_error_taps: float
     tap0_lead_taps: float
+    sample_lag_ns: float
     power_analog_mw: float
     power_mw: float
 
@@ -151,6 +158,22 @@ def sweep(frames):
     return [by_tap[tap] for tap in range(TAPS)]
 
 
+def tracking_lag(frames, table):
+    """Median lag of the C1 voltage's first peak behind the coil voltage's, over frames sampled after both."""
+    time = table["time"]
+    across = (table["c1p_coil"] - table["c1p_ref"]) - (table["c1n_coil"] - table["c1n_ref"])
+    lags = []
+    for frame in frames:
+        # Use only frames whose switches open well after the peak, so C1 tracks through it
+        if frame.sample_off < frame.coil_peak + 2e-9:
+            continue
+        peak_time, _ = waves.peak(time, across, frame.edge, frame.sample_off - 0.5e-9)
+        lags.append(peak_time - frame.coil_peak)
+    if not lags:
+        raise BenchError("no frame samples after the coil voltage's peak, so the tracking lag is not measured")
+    return float(np.median(lags))
+
+
 def figures(frames, table, vdd, vdd_drv):
     """The channel's figures from its frames."""
     swept = sweep(frames)
@@ -199,13 +222,16 @@ def figures(frames, table, vdd, vdd_drv):
         tap_error=abs(cal_tap - sweep_peak_tap),
         peak_error_taps=abs(sample_off[sweep_peak_tap] - coil_peak) / step,
         tap0_lead_taps=(coil_peak - sample_off[0]) / step,
+        sample_lag_ns=tracking_lag(swept, table) * 1e9,
         power_analog_mw=power_analog_mw,
         power_mw=power_analog_mw + LOGIC_POWER_MW,
     )
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    words = [f"{time:.9g} {value:.6g}" for time, value in points]
+    lines = [" ".join(words[index:index + 16]) for index in range(0, len(words), 16)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
 
 
 def stimulus(vdd):
@@ -259,10 +285,15 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         "cout_p vout_p 0 50f",
         "cout_n vout_n 0 50f",
         "",
+        "* Delay CAL_DONE by a few frames to end the run",
+        "rlate cal_done late 1meg",
+        f"clate late 0 {DONE_DELAY / 1e6:.6g}",
+        "",
         ".control",
         "set num_threads=1",
-        f"save {saves}",
+        f"save {saves} v(late)",
         "option klu",
+        f"stop when v(late) > {0.95 * vdd:.6g}",
         f"tran {MAX_STEP:.6g} {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -293,7 +324,8 @@ def run(folder, header, netlist, cosim, vdd, vdd_drv):
     deck_path.write_text(deck(header, netlist, cosim, vdd, vdd_drv, table_path))
     table_path.unlink(missing_ok=True)
 
-    print(f"channel: simulating {FRAMES} frames at {vdd} V, log in {log_path}", flush=True)
+    print(f"channel: simulating up to {FRAMES} frames at {vdd} V, largest step {MAX_STEP * 1e9:g} ns, "
+          f"log in {log_path}", flush=True)
     with open(log_path, "w") as log:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -317,6 +349,7 @@ def report(result):
     print(f"tap_error = {result.tap_error}")
     print(f"peak_error_taps = {result.peak_error_taps:.4f}")
     print(f"tap0_lead_taps = {result.tap0_lead_taps:.4f}")
+    print(f"sample_lag_ns = {result.sample_lag_ns:.4f}")
     print(f"power_analog_mw = {result.power_analog_mw:.4f}")
     print(f"power_logic_mw = {LOGIC_POWER_MW:.4f}")
     print(f"power_mw = {result.power_mw:.4f}")

@@ -36,35 +36,35 @@ xicmc cmclk 0 0 vdd vdd cmclk_b sky130_fd_sc_hd__inv_2
 xbsmp smp_s 0 0 vdd vdd smpl sky130_fd_sc_hd__buf_4
 xismp smpl 0 0 vdd vdd smpl_b sky130_fd_sc_hd__inv_2
 
-* Coil behind its 40 ohm, held at VCM by the feedback resistors
+* Coil behind its 40 ohm, held at VCML by the feedback resistors
 vcoil coil_a coil_b dc 0 ac 1
 rcoil_p coil_a coil_p 20
 rcoil_n coil_b coil_n 20
-xrfb_p coil_p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
-xrfb_n coil_n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector, with a probe in series with each op-amp input
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcm vdd 0 sampler
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcml vdd 0 sampler
 vprobe_p in_p sum_p dc 0 ac 0
 vprobe_n in_n sum_n dc 0 ac 0
-xota in_p in_n out_p out_n vcm cmclk cmclk_b vdd 0 ota
-xcomp out_p out_n strobe comp comp_b vdd 0 comparator
+xota in_p in_n out_p out_n buf_p buf_n vcm vcml cmclk cmclk_b vdd 0 ota
+xcomp buf_p buf_n strobe comp comp_b vdd 0 comparator
 
 * Fix the DC level of every capacitive node
 * Noiseless 1 Gohm paths, from each op-amp output to the opposite input and from each floating
-* plate to VCM, set the operating point of every run and add nothing above a few hertz.
+* plate to VCML, set the operating point of every run and add nothing above a few hertz.
 rdc_p out_n sum_p 1e9 noisy=0
 rdc_n out_p sum_n 1e9 noisy=0
-rdc_vgp xsampler.vgp vcm 1e9 noisy=0
-rdc_vgn xsampler.vgn vcm 1e9 noisy=0
-rdc_xp xsampler.xp vcm 1e9 noisy=0
-rdc_xn xsampler.xn vcm 1e9 noisy=0
-rdc_yp xsampler.yp vcm 1e9 noisy=0
-rdc_yn xsampler.yn vcm 1e9 noisy=0
-rdc_c2p xsampler.c2p vcm 1e9 noisy=0
-rdc_c2n xsampler.c2n vcm 1e9 noisy=0
-rdc_i2p xsampler.i2p vcm 1e9 noisy=0
-rdc_i2n xsampler.i2n vcm 1e9 noisy=0
+rdc_vgp xsampler.vgp vcml 1e9 noisy=0
+rdc_vgn xsampler.vgn vcml 1e9 noisy=0
+rdc_xp xsampler.xp vcml 1e9 noisy=0
+rdc_xn xsampler.xn vcml 1e9 noisy=0
+rdc_yp xsampler.yp vcml 1e9 noisy=0
+rdc_yn xsampler.yn vcml 1e9 noisy=0
+rdc_c2p xsampler.c2p vcml 1e9 noisy=0
+rdc_c2n xsampler.c2n vcml 1e9 noisy=0
+rdc_i2p xsampler.i2p vcml 1e9 noisy=0
+rdc_i2n xsampler.i2n vcml 1e9 noisy=0
 
 * Start the common-mode feedback at its settled charge
 * The op-amp's switched-capacitor sense nodes have no DC path. Each is tied through 1 Gohm to
@@ -80,6 +80,7 @@ bc1 c1_diff 0 v = v(xsampler.xp) - v(xsampler.yp) - v(xsampler.xn) + v(xsampler.
 bc0 c0_diff 0 v = v(xsampler.vgp) - v(sum_p) - v(xsampler.vgn) + v(sum_n)
 bc2c c2c_diff 0 v = v(xsampler.c2p) - v(out_n) - v(xsampler.c2n) + v(out_p)
 bout out_diff 0 v = v(out_p) - v(out_n)
+bbuf buf_diff 0 v = v(buf_p) - v(buf_n)
 
 * Comparator at the start of evaluation
 * A second comparator has its clock high and both latch outputs held at VDD, so its input pair
@@ -149,6 +150,11 @@ noise v(out_diff) vcoil dec 10 1k 100G
 let amp = onoise_total
 set amp = $&amp
 
+* Read frame B's AMP at the buffer outputs, over the comparator's band
+noise v(buf_diff) vcoil dec 10 1k $band_edge
+let amp_buffer = onoise_total
+set amp_buffer = $&amp_buffer
+
 * Find the noise gain of the op-amp input in AMP
 alter vprobe_p acmag=0.5
 alter vprobe_n acmag=0.5
@@ -168,13 +174,15 @@ set comp = $&comp
 * Refer every term to the channel input
 * A pair samples C1 twice, stores C0 twice and runs AMP twice, and resets C2c once. The error that
 * frame B leaves on C0 reaches the output with the AMP noise gain, the one from frame A with one
-* less, because C1 keeps its share of that error when AMP A ends.
+* less, because C1 keeps its share of that error when AMP A ends. Frame A's AMP noise is frozen in
+* C2c at the op-amp outputs. Frame B's reaches the comparator through the buffer, which adds its own
+* noise within the comparator's band.
 let gain = 4
 let ng = $noise_gain
 let noise_c1_uv = sqrt(2) * $track * 1e6
 let noise_hold_uv = sqrt(($hold_a * (ng - 1) / gain)^2 + ($hold_b * ng / gain)^2) * 1e6
 let noise_reset_uv = $reset / gain * 1e6
-let noise_amp_uv = sqrt(2) * $amp / gain * 1e6
+let noise_amp_uv = sqrt($amp^2 + $amp_buffer^2) / gain * 1e6
 let noise_comp_uv = $comp / gain * 1e6
 let noise_uv = sqrt(noise_c1_uv^2 + noise_hold_uv^2 + noise_reset_uv^2 + noise_amp_uv^2 + noise_comp_uv^2)
 print noise_c1_uv

@@ -16,7 +16,7 @@ vamp amp_s 0 pulse 0 {vdd} 68.75n 0.5n 0.5n 155.75n 500n
 vpol pol_s 0 pulse {vdd} 0 412.5n 0.5n 0.5n 499.5n 1000n
 vstb stb_s 0 pulse 0 {vdd} 225n 0.5n 0.5n 62n 1000n
 vsmp smp_s 0 pulse 0 {vdd} 256.25n 0.5n 0.5n 103.25n 500n
-vcmc cmc_s 0 pulse {vdd} 0 37.5n 0.5n 0.5n 374.5n 500n
+vcmc cmc_s 0 pulse {vdd} 0 68.75n 0.5n 0.5n 405.75n 500n
 vce ce_s 0 {vdd}
 
 * Buffer the phases as the channel does
@@ -39,13 +39,13 @@ vsel sel 0 pulse 0 1 650n 5n 5n 495n 1000n
 bcoil coil_a coil_b v = v(env) * ({level_a} + v(sel) * v(diff))
 rcoil_p coil_a coil_p 20
 rcoil_n coil_b coil_n 20
-xrfb_p coil_p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
-xrfb_n coil_n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcm vdd 0 sampler
-xota sum_p sum_n out_p out_n vcm cmclk cmclk_b vdd 0 ota
-xcomp out_p out_n strobe comp comp_b vdd 0 comparator
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcml vdd 0 sampler
+xota sum_p sum_n out_p out_n buf_p buf_n vcm vcml cmclk cmclk_b vdd 0 ota
+xcomp buf_p buf_n strobe comp comp_b vdd 0 comparator
 xload comp 0 0 vdd vdd comp_l sky130_fd_sc_hd__buf_1
 
 * Start the common-mode feedback at its settled charge
@@ -55,7 +55,21 @@ bsettle1 settled1 0 v = (v(xota.v1p) + v(xota.v1n))/2 - v(xota.vref1) + v(xota.v
 rsettle1 settled1 xota.cmc1s 1e9
 bsettle2 settled2 0 v = (v(out_p) + v(out_n))/2 - v(vcm) + v(xota.vbp2)
 rsettle2 settled2 xota.cmc2s 1e9
+
+* Give the floating plates a DC path
+* C1, C2 and C2c float at time 0. A 1 Gohm path from each to VCML lets the operating point
+* converge, so the first strobe starts from a settled latch, and it moves a held plate by under
+* 0.1 mV over a whole run.
+rdc_xp xsampler.xp vcml 1e9
+rdc_xn xsampler.xn vcml 1e9
+rdc_yp xsampler.yp vcml 1e9
+rdc_yn xsampler.yn vcml 1e9
+rdc_c2p xsampler.c2p vcml 1e9
+rdc_c2n xsampler.c2n vcml 1e9
+rdc_i2p xsampler.i2p vcml 1e9
+rdc_i2n xsampler.i2n vcml 1e9
 .nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(sum_p)={vdd/2} v(sum_n)={vdd/2}
+.nodeset v(xcomp.xa)={vdd} v(xcomp.xb)={vdd} v(xcomp.dp)={vdd} v(xcomp.dn)={vdd} v(comp)=0 v(comp_b)={vdd}
 
 * Successive approximation
 * COMP is read at mid-s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
@@ -70,6 +84,8 @@ cmaster master 0 1p
 emaster master_buf 0 master 0 1
 sslave master_buf diff cpy 0 hold_switch
 cslave diff 0 1p
+rmaster master 0 1e12
+rslave diff 0 1e12
 
 * Loosen the truncation-error tolerance to fit the run budget
 * The found threshold moved by under 0.001 mV against the default in trial runs.

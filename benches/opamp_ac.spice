@@ -1,35 +1,33 @@
 Op-amp loop gains in the channel's feedback configurations
 
-* Kit transmission gate held on, sized as the sampler's feedback switches
-.subckt bench_switch a b vdd vss
-xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.35 ad=5.075 as=5.075 pd=35.58 ps=35.58
-.ends
-
 * Kit MIM capacitor in 375 fF units, as in the capacitor bank
 .subckt bench_cap top bottom units=1
-xc top bottom sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 mf={units} m={units}
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 mf={units} m={units}
 .ends
 
-* One side in HOLD: output on the input, C0 to VCM, feedback capacitor floating
-.subckt bench_hold out x vcm vdd vss feedback=1
-xhold out x vdd vss bench_switch
-xc0 x sum bench_cap units=8
-xref sum vcm vdd vss bench_switch
-xfeedback out float bench_cap units={feedback}
-rfloat float vcm 1e9
-cload out vss 70f
+* One side in HOLD, with the sampler's own gates
+* The output feeds the input through the unity-feedback gate, C0 turns its bottom plate to the
+* input, its top plate goes to VCML, and the feedback capacitor floats.
+.subckt bench_hold out x vcml vdd vss feedback=1
+xhold x out vdd vss vdd vss tgate wn=40 wp=70
+xc0 sum x bench_cap units=8
+xref sum vcml vdd vss vdd vss tgate wn=5 wp=1
+xfeedback top out bench_cap units={feedback}
+xopen top sum vss vdd vdd vss tgate wn=5 wp=1
+rfloat top vcml 1e9
 .ends
 
-* One side in AMP: C1 from VCM into the summing node, feedback capacitor to the output
-.subckt bench_amp out x vcm vdd vss feedback=1
-xc0 x sum bench_cap units=8
-xc1 sum c1 bench_cap units=4
-xref c1 vcm vdd vss bench_switch
-xfeedback sum fb bench_cap units={feedback}
-xswitch fb out vdd vss bench_switch
-rsum sum vcm 1e9
-cload out vss 70f
+* One side in AMP, with the sampler's own gates
+* C1 is moved from VCML into the summing node, and the feedback capacitor closes the loop.
+.subckt bench_amp out x vcml vdd vss feedback=1 step=0
+xc0 sum x bench_cap units=8
+xc1 top bottom bench_cap units=4
+xsign top sum vdd vss vdd vss tgate wn=5 wp=1
+xbottom bottom reference vdd vss vdd vss tgate wn=10 wp=1
+vstep reference vcml pwl(0 0 20n 0 21n {step})
+xfeedback plate out bench_cap units={feedback}
+xclose plate sum vdd vss vdd vss tgate wn=5 wp=1
+rsum sum vcml 1e9
 .ends
 
 * Settled charge of the CMFB capacitors
@@ -40,32 +38,51 @@ bheld held 0 v=v(sense_p)/2+v(sense_n)/2-v(reference)+v(bias)
 rheld held node 1e9
 .ends
 
-vdd vdd 0 {vdd}
-vhigh high 0 {vdd}
+* Op-amp with its comparator load and clock phase
+* CMCLK is high in HOLD, which adds the HOLD compensation, and low in AMP.
+.subckt bench_opamp inp inn outp outn vcm vcml vdd vss clock=0
+xdut inp inn outp outn bufp bufn vcm vcml clk clk_b vdd vss ota
+vclk clk vss {clock * vdd}
+vclk_b clk_b vss {(1 - clock) * vdd}
+vstrobe strobe vss 0
+xcomp bufp bufn strobe q qb vdd vss comparator
+.ends
 
-* Calibration AMP, C2c, CMCLK high
-xcala inp1 inn1 outp1 outn1 vcm1 high 0 vdd 0 ota
-xfa1 outp1 xa1 vcm1 vdd 0 bench_amp feedback=1
-xfb1 outn1 xb1 vcm1 vdd 0 bench_amp feedback=1
+vdd vdd 0 {vdd}
+
+* Calibration AMP, C2c
+xcala inp1 inn1 outp1 outn1 vcm1 vcml1 vdd 0 bench_opamp clock=0
+xfa1 outp1 xa1 vcml1 vdd 0 bench_amp feedback=1
+xfb1 outn1 xb1 vcml1 vdd 0 bench_amp feedback=1
 rda1 outp1 xa1 1e9
 rdb1 outn1 xb1 1e9
 
-* Calibration HOLD with C2c reset, CMCLK_B high
-xcalh inp2 inn2 outp2 outn2 vcm2 0 high vdd 0 ota
-xfa2 outp2 xa2 vcm2 vdd 0 bench_hold feedback=1
-xfb2 outn2 xb2 vcm2 vdd 0 bench_hold feedback=1
+* Calibration HOLD with C2c reset
+xcalh inp2 inn2 outp2 outn2 vcm2 vcml2 vdd 0 bench_opamp clock=1
+xfa2 outp2 xa2 vcml2 vdd 0 bench_hold feedback=1
+xfb2 outn2 xb2 vcml2 vdd 0 bench_hold feedback=1
 
-* Integrator AMP, C2, CMCLK_B high
-xinta inp3 inn3 outp3 outn3 vcm3 0 high vdd 0 ota
-xfa3 outp3 xa3 vcm3 vdd 0 bench_amp feedback=4
-xfb3 outn3 xb3 vcm3 vdd 0 bench_amp feedback=4
+* Integrator AMP, C2
+xinta inp3 inn3 outp3 outn3 vcm3 vcml3 vdd 0 bench_opamp clock=0
+xfa3 outp3 xa3 vcml3 vdd 0 bench_amp feedback=4
+xfb3 outn3 xb3 vcml3 vdd 0 bench_amp feedback=4
 rda3 outp3 xa3 1e9
 rdb3 outn3 xb3 1e9
 
-* Integrator HOLD (CDS), CMCLK high
-xinth inp4 inn4 outp4 outn4 vcm4 high 0 vdd 0 ota
-xfa4 outp4 xa4 vcm4 vdd 0 bench_hold feedback=4
-xfb4 outn4 xb4 vcm4 vdd 0 bench_hold feedback=4
+* Integrator HOLD (CDS)
+xinth inp4 inn4 outp4 outn4 vcm4 vcml4 vdd 0 bench_opamp clock=1
+xfa4 outp4 xa4 vcml4 vdd 0 bench_hold feedback=4
+xfb4 outn4 xb4 vcml4 vdd 0 bench_hold feedback=4
+
+* Calibration AMP closed, for settling
+* A 88 mV step on C1 moves each output by about 0.18 V, the largest swing of frame B.
+xcals inp5 inn5 outp5 outn5 vcm5 vcml5 vdd 0 bench_opamp clock=0
+xfa5 outp5 inn5 vcml5 vdd 0 bench_amp feedback=1 step=44m
+xfb5 outn5 inp5 vcml5 vdd 0 bench_amp feedback=1 step=-44m
+* Its DC paths are 1000 times weaker than the others, so their current does not move C2c's charge
+* within the run.
+rda5 outp5 inn5 1e12
+rdb5 outn5 inp5 1e12
 
 * Differential probes at the op-amp inputs
 vpa1 inn1 xa1 dc 0 ac 1
@@ -86,33 +103,59 @@ ia4 0 xa4 dc 0 ac 0
 ib4 0 xb4 dc 0 ac 0 180
 
 * Common-mode probes across the control-line resistors RF2 and RF1
-vpc1 xcala.cmc2g xcala.cmc2s dc 0 ac 1
-vpc2 xcalh.cmc2g xcalh.cmc2s dc 0 ac 1
-vpc3 xinta.cmc1g xinta.cmc1s dc 0 ac 1
-vpc4 xinth.cmc1g xinth.cmc1s dc 0 ac 1
-ic1 0 xcala.cmc2s dc 0 ac 0
-ic2 0 xcalh.cmc2s dc 0 ac 0
-ic3 0 xinta.cmc1s dc 0 ac 0
-ic4 0 xinth.cmc1s dc 0 ac 0
+vpc1 xcala.xdut.cmc2g xcala.xdut.cmc2s dc 0 ac 1
+vpc2 xcalh.xdut.cmc2g xcalh.xdut.cmc2s dc 0 ac 1
+vpc3 xinta.xdut.cmc1g xinta.xdut.cmc1s dc 0 ac 1
+vpc4 xinth.xdut.cmc1g xinth.xdut.cmc1s dc 0 ac 1
+ic1 0 xcala.xdut.cmc2s dc 0 ac 0
+ic2 0 xcalh.xdut.cmc2s dc 0 ac 0
+ic3 0 xinta.xdut.cmc1s dc 0 ac 0
+ic4 0 xinth.xdut.cmc1s dc 0 ac 0
 
 * Settled CMFB control nodes
-xs1a xcala.v1p xcala.v1n xcala.vref1 xcala.vbp1 xcala.cmc1s bench_settle
-xs1b outp1 outn1 vcm1 xcala.vbp2 xcala.cmc2s bench_settle
-xs2a xcalh.v1p xcalh.v1n xcalh.vref1 xcalh.vbp1 xcalh.cmc1s bench_settle
-xs2b outp2 outn2 vcm2 xcalh.vbp2 xcalh.cmc2s bench_settle
-xs3a xinta.v1p xinta.v1n xinta.vref1 xinta.vbp1 xinta.cmc1s bench_settle
-xs3b outp3 outn3 vcm3 xinta.vbp2 xinta.cmc2s bench_settle
-xs4a xinth.v1p xinth.v1n xinth.vref1 xinth.vbp1 xinth.cmc1s bench_settle
-xs4b outp4 outn4 vcm4 xinth.vbp2 xinth.cmc2s bench_settle
+xs1a xcala.xdut.v1p xcala.xdut.v1n xcala.xdut.vref1 xcala.xdut.vbp1 xcala.xdut.cmc1s bench_settle
+xs1b outp1 outn1 vcm1 xcala.xdut.vbp2 xcala.xdut.cmc2s bench_settle
+xs2a xcalh.xdut.v1p xcalh.xdut.v1n xcalh.xdut.vref1 xcalh.xdut.vbp1 xcalh.xdut.cmc1s bench_settle
+xs2b outp2 outn2 vcm2 xcalh.xdut.vbp2 xcalh.xdut.cmc2s bench_settle
+xs3a xinta.xdut.v1p xinta.xdut.v1n xinta.xdut.vref1 xinta.xdut.vbp1 xinta.xdut.cmc1s bench_settle
+xs3b outp3 outn3 vcm3 xinta.xdut.vbp2 xinta.xdut.cmc2s bench_settle
+xs4a xinth.xdut.v1p xinth.xdut.v1n xinth.xdut.vref1 xinth.xdut.vbp1 xinth.xdut.cmc1s bench_settle
+xs4b outp4 outn4 vcm4 xinth.xdut.vbp2 xinth.xdut.cmc2s bench_settle
+xs5a xcals.xdut.v1p xcals.xdut.v1n xcals.xdut.vref1 xcals.xdut.vbp1 xcals.xdut.cmc1s bench_settle
+xs5b outp5 outn5 vcm5 xcals.xdut.vbp2 xcals.xdut.cmc2s bench_settle
 
 * Start the operating point near the common mode
 .nodeset v(outp1)={vdd/2} v(outn1)={vdd/2} v(inp1)={vdd/2} v(inn1)={vdd/2} v(xa1)={vdd/2} v(xb1)={vdd/2}
 .nodeset v(outp2)={vdd/2} v(outn2)={vdd/2} v(inp2)={vdd/2} v(inn2)={vdd/2} v(xa2)={vdd/2} v(xb2)={vdd/2}
 .nodeset v(outp3)={vdd/2} v(outn3)={vdd/2} v(inp3)={vdd/2} v(inn3)={vdd/2} v(xa3)={vdd/2} v(xb3)={vdd/2}
 .nodeset v(outp4)={vdd/2} v(outn4)={vdd/2} v(inp4)={vdd/2} v(inn4)={vdd/2} v(xa4)={vdd/2} v(xb4)={vdd/2}
+.nodeset v(outp5)={vdd/2} v(outn5)={vdd/2} v(inp5)={vdd/2} v(inn5)={vdd/2}
 
 .control
 set num_threads=1
+
+* Settle the AMP step
+* The window closes 156.25 ns after the step, as AMP does in the channel.
+save v(outp5) v(outn5) v(xcals.bufp) v(xcals.bufn)
+tran 0.5n 1.2u 0 1n
+let out5 = v(outp5) - v(outn5)
+let buffer5 = v(xcals.bufp) - v(xcals.bufn)
+meas tran out_start find out5 at=19n
+meas tran out_window find out5 at=177.25n
+meas tran out_final find out5 at=1.15u
+meas tran buffer_start find buffer5 at=19n
+meas tran buffer_final find buffer5 at=1.15u
+meas tran buffer_high max v(xcals.bufp) from=1.1u to=1.2u
+* An overshoot counts as an error as much as a shortfall does.
+let amp_settle_pct = 100 * (1 - abs(out_window - out_final)/abs(out_final - out_start))
+let amp_step_mv = 1e3 * (out_final - out_start)
+let buffer_gain = (buffer_final - buffer_start)/(out_final - out_start)
+let buffer_high_v = buffer_high
+print amp_settle_pct
+print amp_step_mv
+print buffer_gain
+print buffer_high_v
+delete all
 
 * Inject voltages, then currents
 ac dec 20 100 3e9
@@ -131,10 +174,10 @@ foreach k 1 2 3 4
 end
 
 * Voltage ratios and probe currents of the common-mode loops
-let tv5 = -ac1.v(xcala.cmc2s)/ac1.v(xcala.cmc2g)
-let tv6 = -ac1.v(xcalh.cmc2s)/ac1.v(xcalh.cmc2g)
-let tv7 = -ac1.v(xinta.cmc1s)/ac1.v(xinta.cmc1g)
-let tv8 = -ac1.v(xinth.cmc1s)/ac1.v(xinth.cmc1g)
+let tv5 = -ac1.v(xcala.xdut.cmc2s)/ac1.v(xcala.xdut.cmc2g)
+let tv6 = -ac1.v(xcalh.xdut.cmc2s)/ac1.v(xcalh.xdut.cmc2g)
+let tv7 = -ac1.v(xinta.xdut.cmc1s)/ac1.v(xinta.xdut.cmc1g)
+let tv8 = -ac1.v(xinth.xdut.cmc1s)/ac1.v(xinth.xdut.cmc1g)
 let ti5 = ac2.i(vpc1)
 let ti6 = ac2.i(vpc2)
 let ti7 = ac2.i(vpc3)
@@ -156,7 +199,7 @@ foreach k 1 2 3 4 5 6 7 8
   let margin$k = min(margin_first$k, margin_last$k)
 end
 
-* Print the margins, gain and bandwidth
+* Print the margins, gain and bandwidths
 foreach k 1 2
   let pm_cal_deg = margin$k
   print pm_cal_deg
@@ -169,9 +212,16 @@ foreach k 5 6 7 8
   let pm_cm_deg = margin$k
   print pm_cm_deg
 end
-let gain_hold = db(loop2)
-meas ac gain_db find gain_hold at=100
-let gbw_mhz = unity_first2/1e6
+let gain_amp = db(loop1)
+meas ac gain_db find gain_amp at=100
+let open_loop = (ac1.v(outp1) - ac1.v(outn1))/(ac1.v(inp1) - ac1.v(inn1))
+let open_magnitude = mag(open_loop)
+meas ac open_1mhz find open_magnitude at=1e6
+let gbw_mhz = open_1mhz
+let amp_crossover_mhz = unity_first1/1e6
+let hold_crossover_mhz = unity_first2/1e6
 print gbw_mhz
+print amp_crossover_mhz
+print hold_crossover_mhz
 .endc
 .end

@@ -6,29 +6,23 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* Kit transmission gate held on, sized as the sampler's feedback switches
-.subckt bench_switch a b vdd vss
-xn a vdd b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp a vss b vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.35 ad=5.075 as=5.075 pd=35.58 ps=35.58
-.ends
-
 * Kit MIM capacitor in 375 fF units
 .subckt bench_cap top bottom units=1
-xc top bottom sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 mf={units} m={units}
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 mf={units} m={units}
 .ends
 
-* Op-amp in HOLD with C0 to VCM, CMFB clocks buffered from a copy of its supply
-* The clock phases are scaled to the supply so that the ramp of run a never drives a gate above it.
+* Op-amp in HOLD with C0 to VCML and its comparator load, with the sampler's own gates
+* CMFB clocks are buffered from a copy of the supply. The clock phases are scaled to the supply so
+* that the ramp of run a never drives a gate above it.
 .subckt bench_hold supply clocksupply outp outn clock1 clock2
-xdut inp inn outp outn vcm cmclk cmclk_b supply 0 ota
-xsp outp inn supply 0 bench_switch
-xsn outn inp supply 0 bench_switch
-xc0p inn sump bench_cap units=8
-xc0n inp sumn bench_cap units=8
-xrp sump vcm supply 0 bench_switch
-xrn sumn vcm supply 0 bench_switch
-clp outp 0 70f
-cln outn 0 70f
+xdut inp inn outp outn bufp bufn vcm vcml cmclk cmclk_b supply 0 ota
+xsp inn outp supply 0 supply 0 tgate wn=40 wp=70
+xsn inp outn supply 0 supply 0 tgate wn=40 wp=70
+xc0p sump inn bench_cap units=8
+xc0n sumn inp bench_cap units=8
+xrp sump vcml supply 0 supply 0 tgate wn=5 wp=1
+xrn sumn vcml supply 0 supply 0 tgate wn=5 wp=1
+xcomp bufp bufn 0 q qb supply 0 comparator
 bphase1 phase1 0 v=v(clocksupply)*v(clock1)/{vdd}
 bphase2 phase2 0 v=v(clocksupply)*v(clock2)/{vdd}
 xi1 phase1 phase1b clocksupply 0 bench_inverter

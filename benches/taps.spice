@@ -54,11 +54,11 @@ xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 t
 cfire_driver fire 0 5f
 
 * Load SMPL with the two tap-timed switches and their wire
-xsw_p plate_p vcm smpl smpl_b vdd 0 tgate wn=60 wp=20
-xsw_n plate_n vcm smpl smpl_b vdd 0 tgate wn=60 wp=20
+xsw_p plate_p vcml smpl smpl_b vdd 0 tgate wn=60 wp=1
+xsw_n plate_n vcml smpl smpl_b vdd 0 tgate wn=60 wp=1
 cplate_p plate_p 0 1.5p
 cplate_n plate_n 0 1.5p
-vcm vcm 0 {vdd/2}
+vcml vcml 0 {vdd/4}
 cwire_smpl smpl 0 20f
 cwire_smpl_b smpl_b 0 20f
 

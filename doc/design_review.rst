@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and by arithmetic. Each
+The plan was reviewed twice before design work, by reading and by arithmetic, and the first landing was reviewed from its netlists and waveforms. Each
 finding below gives the case that failed, its severity, the fix and the test or run
 that covers it now. Rows R1 to R10 come from the first review, rows S1 to S3 from the
-second. The channel, taps, opamp_ac, startup, offset and noise benches named here
-are entries of ``signoff/mi_channel.toml``.
+second, and rows D1 to D5 and T1 to T4 from the review of the first landing and of the
+plan for the corners and the drawn detector. The channel, taps, opamp_ac, startup,
+offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,71 @@ are entries of ``signoff/mi_channel.toml``.
        the driver's last stage is sized near 1 ohm.
      - Row supply_power. The flow's power report is not built yet and stands in
        ``signoff/pending``.
+   * - D1
+     - At ss, 1.62 V and 0 C the mid-rail sampling gates had 290 to 430 ohm, C1
+       tracked the coil 0.75 to 0.9 ns late, and calibration kept a tap 1.13 taps from
+       the coil voltage's peak.
+     - high
+     - The coil, the C1 plates and the summing nodes sit at VCML = VDD/4 from the
+       op-amp's divider, where an NMOS gate has 0.8 V of overdrive at 1.62 V. The
+       feedback resistors hold the coil there, and the C1 bottom plate returns to VCML in
+       AMP, so no common-mode charge moves.
+     - The project's row sample_lag (``channel.sample_lag_ns`` at most 0.3 ns at every
+       corner) and row calibration_peak.
+   * - D2
+     - The 40-frame channel run ended before a search for a late peak could finish.
+     - medium
+     - The run allows 24 wait frames and 16 search steps of two frames, and a
+       ``stop when`` on CAL_DONE, delayed by about six frames, ends it early.
+     - The channel bench's run length and the CPU times in ``runs/cpu_time.rst``.
+   * - D3
+     - A head with no ring ended calibrated at tap 0 with no flag.
+     - medium
+     - The logic sets CAL_FAIL when the first decision is 0.
+     - Not built yet. It belongs to the logic's rework and stands in
+       ``signoff/pending``.
+   * - D4
+     - The offset bench's operating point converged only by ngspice's transient
+       fallback.
+     - low
+     - Floating plates and the search's hold nodes get weak DC paths, and the latch gets
+       nodesets, so the operating point converges by gmin stepping.
+     - The offset bench's log, which has no transient operating point.
+   * - D5
+     - opamp_ac and startup loaded the op-amp with stand-in gates and a 70 fF comparator.
+     - low
+     - Both benches use the sampler's own tgate cells at their sizes and the comparator
+       cell on the buffer outputs.
+     - The three phase-margin rows and row bias_startup.
+   * - T1
+     - A buffer inside the loops costs phase margin or power, and a plain follower
+       cannot swing at 1.62 V.
+     - high
+     - PMOS LVT followers, each in its own well, drive only the comparator and the
+       VOUT pins from ports BUFP and BUFN. Their current sources run at 0.1 V of
+       saturation, so the outputs reach about 1.2 V at ss_cold.
+     - The phase-margin rows, the offset samples with the buffer inside, and
+       ``buffer_gain`` and ``buffer_high_v`` printed by opamp_ac.
+   * - T2
+     - Lower HOLD bandwidth alone leaves ff_hot over the noise limit.
+     - high
+     - A larger Miller capacitor with more input-pair current, 4 pF more compensation in
+       HOLD, a smaller zero resistor, narrow NMOS gates on the summing nodes and C0's
+       bottom plate turned to the op-amp inputs.
+     - Row detector_noise with its terms, and the attempts in
+       ``runs/detector_noise.rst``.
+   * - T3
+     - AMP lasts 156.25 ns and HOLD 93.75 ns, shorter than the budgets assumed.
+     - medium
+     - opamp_ac steps the closed AMP loop by the largest step of frame B and prints the
+       settled fraction at the end of the window.
+     - The project's row amp_settling (at least 99.5 % at every point of the supply
+       and temperature sweep).
+   * - T4
+     - A fault caught through the channel bench would rerun it at every corner.
+     - high
+     - Every fault aims at a short bench or at LVS. The channel bench is listed first,
+       its largest step is 2.5 ns outside 0.5 ns grids over each frame's ring, and its
+       transient stops after CAL_DONE.
+     - The whole CI time in ``runs/cpu_time.rst``.
+

@@ -116,8 +116,45 @@ Benches over their time budget
    a shared machine). The records are in ``runs/cpu_time.rst``.
 
 Marginal decision at the slow corner
-   At ss_cold the sampling switches and the coil's 40 ohm track C1 with a time constant
-   near 0.5 ns, so the sampled amplitude peaks later than the coil voltage, between taps
-   2 and 3. Their samples differ by 0.24 mV, under the detector's offset, and the search
-   kept tap 3, 1.13 taps from the coil voltage's peak. The switches' tracking lag must
-   shrink. Until then calibration_peak stands in ``signoff/pending``.
+   At ss_cold the mid-rail sampling gates and the coil's 40 ohm tracked C1 with a time
+   constant near 0.5 ns, so the sampled amplitude peaked later than the coil voltage,
+   between taps 2 and 3, and the search kept tap 3, 1.13 taps from the coil voltage's
+   peak. The sampled side now sits at VCML = VDD/4, where the NMOS gates have 0.8 V of
+   overdrive, and the channel bench prints the tracking lag.
+
+Frame B's gain 8 % high
+   The HOLD compensation was first switched in with CMCLK at the start of s1, while
+   C2c still held frame A's output. The charge step upset the op-amp for longer than the
+   31 ns before HOLD, the summing node had not recovered when HOLD opened C2c, and the
+   nominal offset came out at -9.6 mV. CMCLK now rises at s2, once HOLD has settled the
+   big step, and falls when AMP starts at mid-s3.
+
+HOLD bandwidth held up by the zero resistor
+   With 2.2 kohm in series with the Miller capacitors, gm1 times the resistor was near
+   1, so the HOLD loop's gain stayed flat above the capacitors' corner and crossed over
+   at 98 MHz whatever the compensation. The resistor is now about 0.55 kohm, just above
+   1/gm2.
+
+AMP slewing on the cascode branch
+   Each folded branch carried 5 uA, which slewed the Miller capacitor at 2.8 V/us, so
+   the largest step of frame B took most of AMP. The branches now carry 11 uA.
+
+Settling reference drifting in the bench
+   The 1 Gohm DC path from each output to the opposite input of the closed AMP loop
+   moved C2c's charge by 0.4 % a microsecond, which read as overshoot against a final
+   value taken after a microsecond. That loop's DC paths are 1 Tohm.
+
+Stop condition on a node not saved
+   ngspice's ``stop when`` reads a vector, so with a save list it printed "no such
+   node" at every point and never stopped. The delayed CAL_DONE node is saved too.
+
+Offset bench starting by transient
+   C1, C2 and C2c float in HOLD, and so do the search's hold nodes, so every DC method
+   failed and the operating point came from ngspice's transient fallback. Weak DC paths
+   and latch nodesets now let gmin stepping converge.
+
+Noise over the limit with the drawn capacitor bank
+   The bank's VSS shields between summing-node and output tracks, needed to keep the
+   calibration gain at 3.99, add about 180 fF to ground on each summing node. The noise
+   gain rose and noise_uv at ff_hot went from 288 to 304 uV. More HOLD compensation and
+   a smaller zero resistor brought it to 294 uV (``runs/detector_noise.rst``).

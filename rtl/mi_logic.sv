@@ -39,7 +39,7 @@ module mi_logic (
     logic fire_r, sw_r, hold_r, amp_r, strobe_r, cmclk_r, pol_r;
 
     // Phase halves on the falling edge
-    logic sw_f, hold_f, amp_f;
+    logic sw_f, hold_f, amp_f, cmclk_f;
 
     assign next_slot = slot + 3'd1;
 
@@ -65,7 +65,7 @@ module mi_logic (
             hold_r   <= next_slot == 3'd1 || next_slot == 3'd2;
             amp_r    <= next_slot >= 3'd3 && next_slot <= 3'd5;
             strobe_r <= next_slot == 3'd6 && state == CALIBRATING && frame_b;
-            cmclk_r  <= next_slot == 3'd1 || next_slot == 3'd2;
+            cmclk_r  <= next_slot == 3'd2 || next_slot == 3'd3;
             if (next_slot == 3'd1) pol_r <= frame_b;
         end
     end
@@ -73,13 +73,15 @@ module mi_logic (
     // Register the falling-edge halves
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            sw_f   <= 1'b0;
-            hold_f <= 1'b0;
-            amp_f  <= 1'b0;
+            sw_f    <= 1'b0;
+            hold_f  <= 1'b0;
+            amp_f   <= 1'b0;
+            cmclk_f <= 1'b0;
         end else begin
-            sw_f   <= slot == 3'd6 || slot == 3'd7;
-            hold_f <= slot == 3'd1 || slot == 3'd2;
-            amp_f  <= slot >= 3'd3 && slot <= 3'd5;
+            sw_f    <= slot == 3'd6 || slot == 3'd7;
+            hold_f  <= slot == 3'd1 || slot == 3'd2;
+            amp_f   <= slot >= 3'd3 && slot <= 3'd5;
+            cmclk_f <= slot == 3'd1 || slot == 3'd2;
         end
     end
 
@@ -144,6 +146,8 @@ module mi_logic (
     assign RST2   = hold_r & hold_f & CE & !frame_b;
     assign POL    = pol_r;
     assign STROBE = strobe_r;
-    assign CMCLK  = cmclk_r;
+    // CMCLK adds the op-amp's HOLD compensation from s2, once HOLD has settled the big step, until
+    // AMP starts at mid-s3. Switched in before HOLD, it would upset the output that C2c still holds.
+    assign CMCLK  = cmclk_r & cmclk_f;
 
 endmodule

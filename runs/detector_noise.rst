@@ -1,34 +1,100 @@
 Detector noise attempts
 =======================
 
-The detector_noise row (noise_uv at most 300 uVrms at every corner) is missed on the
-first cut. Each attempt below was run with
-``signoff sim signoff/mi_channel.toml noise --corner tt``, so its figure is the total at
-tt. The breakdown of the last run shows the op-amp giving 143 of the 147 uV frozen on C0
-in HOLD and 462 of the 475 uV at the output in AMP. Its input pair, cascodes, mirrors and
-the zero resistors of its Miller compensation lead, and its input capacitance raises the
-noise gain to 6.7 against 5.3 planned.
+The detector_noise row holds noise_uv at 300 uVrms or less at every corner. The first
+cut missed it at tt and ff_hot. Every run below is
+``signoff sim signoff/mi_channel.toml noise --corner C`` at the corner named. Where a run
+says "extracted bank", the capacitor bank was simulated from its drawn layout and the
+rest from schematics.
+
+First cut, sampler and comparator
+---------------------------------
+
+The breakdown of the first cut shows the op-amp giving 143 of the 147 uV frozen on C0 in
+HOLD and 462 of the 475 uV at the output in AMP.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - What changed
-     - noise_uv at tt
+     - noise_uv
    * - 1
      - Unity-feedback switches of the HOLD loop narrowed from W 40 um to W 10 um
-     - 380 before, 362 after
+     - 380 before, 362 after, at tt
    * - 2
      - Lower end of the integration moved to 1 kHz, 100 kHz and 1 MHz, to test for
        flicker noise (an analysis, not a design change)
-     - unchanged, so the noise is white
+     - unchanged at tt, so the noise is white
    * - 3
      - Comparator input pair widened to W 32 um with a W 1 um L 1 um tail
-     - comparator term from 110 to 40 uV
-   * - final first cut
-     - Sampler and comparator as committed
-     - 371 (290 at ss_cold, 454 at ff_hot)
+     - comparator term from 110 to 40 uV at tt
+   * - first cut
+     - Sampler and comparator as first landed
+     - 371 at tt, 290 at ss_cold, 454 at ff_hot
 
-None of the three attempts changed the op-amp, which sets the total, so the row stays in
-``signoff/pending`` with its figure until the op-amp's noise bandwidth and input pair are
-reworked.
+Op-amp rework
+-------------
+
+A per-device breakdown of the HOLD term (``noise`` with a summary point, tt) put 39 % in
+the input pair, 22 % in the two zero resistors, 12 % in the second stage and 5 % in the
+summing-node switches. The HOLD loop's bandwidth, and with it every term, followed the
+op-amp's GBW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 4
+     - Miller capacitor 1.3 to 1.9 pF, input pair W 40 to 64 um and tail 56 to 110 uA,
+       2.4 pF of extra compensation switched in during HOLD, summing-node gates NMOS
+       W 5 um at VCML, C0's bottom plate on the op-amp inputs, output buffer added and
+       frame B's AMP term read at the buffer over the comparator's band
+     - 282
+     - 245
+     - 329
+   * - 5
+     - Zero resistor L 7 to 2.5 um, because gm1 times the zero resistor near 1 kept the
+       HOLD loop's gain flat up to 98 MHz
+     - 247
+     - 223
+     - 281
+   * - 6
+     - Cascode branch current 5 to 11 uA, for the AMP slew rate
+     - 
+     - 
+     - 288
+   * - 7
+     - Capacitor bank from its drawn layout (extracted bank), whose shielded summing-node
+       wiring adds about 180 fF to ground a side and raises the noise gain
+     - 
+     - 
+     - 304
+   * - 8
+     - HOLD compensation 2.4 to 4 pF (extracted bank)
+     - 
+     - 
+     - 301
+   * - 9
+     - Zero resistor L 2.5 to 1.5 um (extracted bank)
+     - 
+     - 
+     - 294
+   * - 10
+     - HOLD compensation 4 to 6 pF (extracted bank), not kept: 290 uV, but the HOLD
+       margin fell to 62 degrees at ss_cold, 1.62 V and 0 C
+     - 
+     - 
+     - 290
+   * - kept
+     - Attempt 9 (extracted bank, schematic op-amp)
+     - 258
+     - 240
+     - 294
+
+The row is met on these runs, with 6 uV of margin at ff_hot. The figures of record are
+those of the full sign-off, in ``README.md``.

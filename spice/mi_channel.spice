@@ -48,12 +48,13 @@ xdelay fire tap_0 tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 t
 xmux tap_0 tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 tap_11 tap_12 tap_13 tap_14 tap_15
 + TAP3 TAP2 TAP1 TAP0 sw smpl smpl_b VDD VSS tap_mux
 
-* Hold the coil at the reference
-xrfb_p COIL_P vcm VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
-xrfb_n COIL_N vcm VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
+* Hold the coil at the sampling reference
+xrfb_p COIL_P vcml VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_n COIL_N vcml VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Sample, amplify and decide
-xsampler COIL_P COIL_N smpl smpl_b hold amp pol rst2 ce sum_p sum_n VOUT_P VOUT_N vcm VDD VSS sampler
-xota sum_p sum_n VOUT_P VOUT_N vcm cmclk cmclk_b VDD VSS ota
+* The op-amp's buffer drives the comparator and the pins, outside every loop.
+xsampler COIL_P COIL_N smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcml VDD VSS sampler
+xota sum_p sum_n out_p out_n VOUT_P VOUT_N vcm vcml cmclk cmclk_b VDD VSS ota
 xcomp VOUT_P VOUT_N strobe comp comp_b VDD VSS comparator
 .ends mi_channel

@@ -1,44 +1,48 @@
 * Sampler with correlated double sampling
 
-.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE SUM_P SUM_N OUT_P OUT_N VCM VDD VSS
+.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE SUM_P SUM_N OUT_P OUT_N VCML VDD VSS
 
 * Capacitors
-* C1 top plates face the reference and the summing nodes, C0 top plates the op-amp inputs.
+* C1 top plates face the reference and the summing nodes. C0 turns its bottom plate, with its
+* substrate capacitance, to the op-amp inputs, where it adds little to the noise gain.
 * C2 and C2c keep their bottom plates on the outputs and switch at their top plates, where every
 * switch opens at the summing-node level, so its charge injection does not follow the held output.
-xcaps yp xp yn xn i2p OUT_N i2n OUT_P c2p OUT_N c2n OUT_P SUM_P vgp SUM_N vgn VSS cap_bank
+xcaps yp xp yn xn i2p OUT_N i2n OUT_P c2p OUT_N c2n OUT_P vgp SUM_P vgn SUM_N VSS cap_bank
 
 * Track the coil
+* The coil, the C1 plates and the summing nodes sit at VCML = VDD/4, where an NMOS gate has
+* 0.8 V of overdrive even at 1.62 V and 0 C. The PMOS halves are off there and kept at minimum.
 * The coil-side gates open after the C1 top plates are isolated, so their injection needs no balance.
-xs1p COIL_P xp track track_b VDD VSS tgate wn=60 wp=20
-xs1n COIL_N xn track track_b VDD VSS tgate wn=60 wp=20
+xs1p COIL_P xp track track_b VDD VSS tgate wn=60 wp=1
+xs1n COIL_N xn track track_b VDD VSS tgate wn=60 wp=1
 
 * Sample on the tap edge
-* The NMOS carries the tracking current and sets the instant. The PMOS is small because the plate
-* is always at VCM when it opens, so its injection is the same in both frames of a pair.
-xs2p yp VCM SMPL SMPL_B VDD VSS tgate wn=60 wp=20
-xs2n yn VCM SMPL SMPL_B VDD VSS tgate wn=60 wp=20
+* The NMOS carries the tracking current and sets the instant. The plate is always at VCML when it
+* opens, so its injection is the same in both frames of a pair.
+xs2p yp VCML SMPL SMPL_B VDD VSS tgate wn=60 wp=1
+xs2n yn VCML SMPL SMPL_B VDD VSS tgate wn=60 wp=1
 
 * Transfer C1 with the sign that POL selects
-xs3p xp VCM AMP amp_b2 VDD VSS tgate wn=10 wp=17.5
-xs3n xn VCM AMP amp_b2 VDD VSS tgate wn=10 wp=17.5
-xstp yp vgp straight straight_b VDD VSS tgate wn=10 wp=17.5
-xstn yn vgn straight straight_b VDD VSS tgate wn=10 wp=17.5
-xcrp yp vgn cross cross_b VDD VSS tgate wn=10 wp=17.5
-xcrn yn vgp cross cross_b VDD VSS tgate wn=10 wp=17.5
+* Narrow gates keep the summing nodes' capacitance, and with it the noise gain, low.
+xs3p xp VCML AMP amp_b2 VDD VSS tgate wn=10 wp=1
+xs3n xn VCML AMP amp_b2 VDD VSS tgate wn=10 wp=1
+xstp yp vgp straight straight_b VDD VSS tgate wn=5 wp=1
+xstn yn vgn straight straight_b VDD VSS tgate wn=5 wp=1
+xcrp yp vgn cross cross_b VDD VSS tgate wn=5 wp=1
+xcrn yn vgp cross cross_b VDD VSS tgate wn=5 wp=1
 
 * Store the op-amp offset on C0 at unity feedback
-* The switches are wide because their resistance and C0 add a pole inside the op-amp's loop.
-xshp vgp VCM hs hs_b VDD VSS tgate wn=20 wp=35
-xshn vgn VCM hs hs_b VDD VSS tgate wn=20 wp=35
+* The output-side gates are wide because they sit at mid-rail inside the op-amp's loop.
+xshp vgp VCML hs hs_b VDD VSS tgate wn=5 wp=1
+xshn vgn VCML hs hs_b VDD VSS tgate wn=5 wp=1
 xsfp SUM_P OUT_N hs hs_b VDD VSS tgate wn=40 wp=70
 xsfn SUM_N OUT_P hs hs_b VDD VSS tgate wn=40 wp=70
 
 * Close the feedback through C2 or C2c
-xs2ip i2p vgp int_en int_en_b VDD VSS tgate wn=20 wp=35
-xs2in i2n vgn int_en int_en_b VDD VSS tgate wn=20 wp=35
-xs2cp c2p vgp cal_en cal_en_b VDD VSS tgate wn=20 wp=35
-xs2cn c2n vgn cal_en cal_en_b VDD VSS tgate wn=20 wp=35
+xs2ip i2p vgp int_en int_en_b VDD VSS tgate wn=5 wp=1
+xs2in i2n vgn int_en int_en_b VDD VSS tgate wn=5 wp=1
+xs2cp c2p vgp cal_en cal_en_b VDD VSS tgate wn=5 wp=1
+xs2cn c2n vgn cal_en cal_en_b VDD VSS tgate wn=5 wp=1
 
 * Empty C2c
 xsrp c2p OUT_N rst_en rst_en_b VDD VSS tgate wn=10 wp=17.5

@@ -14,6 +14,7 @@ EDGE = 0.5e-9
 RING_PEAK = 4.6e-9
 P_CORE = 0.9e-3
 P_DRIVER = 0.1e-3
+LAG = 0.2e-9
 
 
 def ring(after):
@@ -26,7 +27,7 @@ def ring(after):
     return 0.1 * shape / (np.exp(-alpha * t_peak) * np.sin(wd * t_peak))
 
 
-def synthetic(taps, manual, calibrating, done_frame, final_tap, fail=False, sample_sign=1.0):
+def synthetic(taps, manual, calibrating, done_frame, final_tap, fail=False, sample_sign=1.0, lag=LAG):
     """A run of whole frames, one tap a frame, with edges of 100 ps."""
     frames = len(taps)
     time = np.arange(0, (frames + 0.5) * FRAME, 0.1e-9)
@@ -50,8 +51,9 @@ def synthetic(taps, manual, calibrating, done_frame, final_tap, fail=False, samp
         smpl += square(start - 1.5 * SLOT, off)
         wire += 0.05 * np.clip((time - start - EDGE + 0.15e-9) / 0.3e-9, 0, 1) * (time < start + SLOT)
         coil += ring(time - start - EDGE)
-        sample = sample_sign * float(ring(np.array([off - start - EDGE]))[0])
-        held += sample * square(start + SLOT, start + FRAME - 2 * SLOT)
+        sample = sample_sign * float(ring(np.array([off - start - EDGE - lag]))[0])
+        tracking = np.where(time < off, sample_sign * ring(time - start - EDGE - lag), sample)
+        held += tracking * square(start - 0.5 * SLOT, start + FRAME - 2 * SLOT)
         for bit in range(4):
             tap_trace[bit] += ((tap >> bit) & 1) * square(start - 0.5 * SLOT, start + FRAME - 0.5 * SLOT)
         manual_trace += manual[index] * square(start - SLOT, start + FRAME - SLOT)
@@ -76,14 +78,14 @@ def synthetic(taps, manual, calibrating, done_frame, final_tap, fail=False, samp
     return table
 
 
-def standard_run(final_tap=2, fail=False, sample_sign=1.0):
+def standard_run(final_tap=2, fail=False, sample_sign=1.0, lag=LAG):
     sweep = list(range(16))
     calibration = [0, 1, 1, 2, 2, 3]
     after = [final_tap] * 4
     taps = [0, 0] + sweep + calibration + after
     manual = [1, 1] + [1] * 16 + [0] * (len(calibration) + len(after))
     calibrating = [0, 0] + [0] * 16 + [1] * len(calibration) + [0] * len(after)
-    return synthetic(taps, manual, calibrating, 2 + 16 + len(calibration) - 1, final_tap, fail, sample_sign)
+    return synthetic(taps, manual, calibrating, 2 + 16 + len(calibration) - 1, final_tap, fail, sample_sign, lag)
 
 
 @pytest.fixture(scope="module")
@@ -168,10 +170,34 @@ def test_stimulus_sweeps_every_code():
     settings, manual = channel.stimulus(VDD)
     assert set(settings) == {0, 1, 2, 3}
     assert manual.startswith("pwl(")
-    levels = [float(word) for word in settings[3][4:-1].split()[1::2]]
+    levels = [float(word) for word in settings[3][4:-1].replace("\n+", " ").split()[1::2]]
     assert max(levels) == pytest.approx(VDD) and levels[0] == 0.0
 
 
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert channel.main() == 1
+
+
+@pytest.mark.parametrize("lag", [0.2e-9, 0.5e-9])
+def test_tracking_lag_is_measured(lag):
+    table = standard_run(lag=lag)
+    frames = channel.split_frames(table, VDD)
+    result = channel.figures(frames, table, VDD, VDD)
+    print(f"lag {lag * 1e9:.2f} ns measured as {result.sample_lag_ns:.3f} ns")
+    assert result.sample_lag_ns == pytest.approx(lag * 1e9, abs=0.05)
+
+
+def test_tracking_lead_reads_negative():
+    table = standard_run(lag=-0.3e-9)
+    frames = channel.split_frames(table, VDD)
+    result = channel.figures(frames, table, VDD, VDD)
+    assert result.sample_lag_ns == pytest.approx(-0.3, abs=0.05)
+
+
+def test_tracking_lag_needs_a_late_frame():
+    table = standard_run()
+    frames = channel.split_frames(table, VDD)
+    early = [frame for frame in frames if frame.sample_off < frame.coil_peak]
+    with pytest.raises(channel.BenchError, match="tracking lag"):
+        channel.tracking_lag(early, table)

@@ -36,14 +36,6 @@ C {lab_pin.sym} 240 30 0 0 {name=l6 lab=C1P_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1P3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=C1P_T}
 C {lab_pin.sym} 360 30 0 0 {name=l8 lab=C1P_B}
-C {capa.sym} 520 0 0 0 {name=CWC1PB value=25f m=1}
-C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=C1P_B}
-C {lab_pin.sym} 520 30 0 0 {name=l10 lab=VSS}
-T {estimate: metal 3 bottom plate to substrate, about 5 fF a unit, plus 5 fF routing} 540 -50 0 0 0.15 0.15 {}
-C {capa.sym} 680 0 0 0 {name=CWC1PT value=11f m=1}
-C {lab_pin.sym} 680 -30 0 0 {name=l11 lab=C1P_T}
-C {lab_pin.sym} 680 30 0 0 {name=l12 lab=VSS}
-T {estimate: top plate routing on metal 4, 2 fF a unit plus 3 fF} 700 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1N0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l13 lab=C1N_T}
 C {lab_pin.sym} 0 230 0 0 {name=l14 lab=C1N_B}
@@ -56,12 +48,6 @@ C {lab_pin.sym} 240 230 0 0 {name=l18 lab=C1N_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=C1N3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 170 0 0 {name=l19 lab=C1N_T}
 C {lab_pin.sym} 360 230 0 0 {name=l20 lab=C1N_B}
-C {capa.sym} 520 200 0 0 {name=CWC1NB value=25f m=1}
-C {lab_pin.sym} 520 170 0 0 {name=l21 lab=C1N_B}
-C {lab_pin.sym} 520 230 0 0 {name=l22 lab=VSS}
-C {capa.sym} 680 200 0 0 {name=CWC1NT value=11f m=1}
-C {lab_pin.sym} 680 170 0 0 {name=l23 lab=C1N_T}
-C {lab_pin.sym} 680 230 0 0 {name=l24 lab=VSS}
 T {C2: 1.5 pF integrator feedback, four units} -100 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C2P0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l25 lab=C2P_T}
@@ -75,12 +61,6 @@ C {lab_pin.sym} 240 430 0 0 {name=l30 lab=C2P_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 400 0 0 {name=C2P3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 370 0 0 {name=l31 lab=C2P_T}
 C {lab_pin.sym} 360 430 0 0 {name=l32 lab=C2P_B}
-C {capa.sym} 520 400 0 0 {name=CWC2PB value=25f m=1}
-C {lab_pin.sym} 520 370 0 0 {name=l33 lab=C2P_B}
-C {lab_pin.sym} 520 430 0 0 {name=l34 lab=VSS}
-C {capa.sym} 680 400 0 0 {name=CWC2PT value=11f m=1}
-C {lab_pin.sym} 680 370 0 0 {name=l35 lab=C2P_T}
-C {lab_pin.sym} 680 430 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C2N0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l37 lab=C2N_T}
 C {lab_pin.sym} 0 630 0 0 {name=l38 lab=C2N_B}
@@ -93,31 +73,13 @@ C {lab_pin.sym} 240 630 0 0 {name=l42 lab=C2N_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 600 0 0 {name=C2N3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 570 0 0 {name=l43 lab=C2N_T}
 C {lab_pin.sym} 360 630 0 0 {name=l44 lab=C2N_B}
-C {capa.sym} 520 600 0 0 {name=CWC2NB value=25f m=1}
-C {lab_pin.sym} 520 570 0 0 {name=l45 lab=C2N_B}
-C {lab_pin.sym} 520 630 0 0 {name=l46 lab=VSS}
-C {capa.sym} 680 600 0 0 {name=CWC2NT value=11f m=1}
-C {lab_pin.sym} 680 570 0 0 {name=l47 lab=C2N_T}
-C {lab_pin.sym} 680 630 0 0 {name=l48 lab=VSS}
 T {C2c: 375 fF = C1/4, calibration feedback, one unit} -100 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C2CP0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l49 lab=C2CP_T}
 C {lab_pin.sym} 0 830 0 0 {name=l50 lab=C2CP_B}
-C {capa.sym} 160 800 0 0 {name=CWC2CPB value=10f m=1}
-C {lab_pin.sym} 160 770 0 0 {name=l51 lab=C2CP_B}
-C {lab_pin.sym} 160 830 0 0 {name=l52 lab=VSS}
-C {capa.sym} 320 800 0 0 {name=CWC2CPT value=5f m=1}
-C {lab_pin.sym} 320 770 0 0 {name=l53 lab=C2CP_T}
-C {lab_pin.sym} 320 830 0 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C2CN0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l55 lab=C2CN_T}
 C {lab_pin.sym} 0 1030 0 0 {name=l56 lab=C2CN_B}
-C {capa.sym} 160 1000 0 0 {name=CWC2CNB value=10f m=1}
-C {lab_pin.sym} 160 970 0 0 {name=l57 lab=C2CN_B}
-C {lab_pin.sym} 160 1030 0 0 {name=l58 lab=VSS}
-C {capa.sym} 320 1000 0 0 {name=CWC2CNT value=5f m=1}
-C {lab_pin.sym} 320 970 0 0 {name=l59 lab=C2CN_T}
-C {lab_pin.sym} 320 1030 0 0 {name=l60 lab=VSS}
 T {C0: 3 pF offset storage, eight units for its kT/C share of the noise budget} -100 1120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C0P0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l61 lab=C0P_T}
@@ -143,12 +105,6 @@ C {lab_pin.sym} 720 1230 0 0 {name=l74 lab=C0P_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1200 0 0 {name=C0P7 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 1170 0 0 {name=l75 lab=C0P_T}
 C {lab_pin.sym} 840 1230 0 0 {name=l76 lab=C0P_B}
-C {capa.sym} 1000 1200 0 0 {name=CWC0PB value=45f m=1}
-C {lab_pin.sym} 1000 1170 0 0 {name=l77 lab=C0P_B}
-C {lab_pin.sym} 1000 1230 0 0 {name=l78 lab=VSS}
-C {capa.sym} 1160 1200 0 0 {name=CWC0PT value=19f m=1}
-C {lab_pin.sym} 1160 1170 0 0 {name=l79 lab=C0P_T}
-C {lab_pin.sym} 1160 1230 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C0N0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l81 lab=C0N_T}
 C {lab_pin.sym} 0 1430 0 0 {name=l82 lab=C0N_B}
@@ -173,9 +129,3 @@ C {lab_pin.sym} 720 1430 0 0 {name=l94 lab=C0N_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1400 0 0 {name=C0N7 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 1370 0 0 {name=l95 lab=C0N_T}
 C {lab_pin.sym} 840 1430 0 0 {name=l96 lab=C0N_B}
-C {capa.sym} 1000 1400 0 0 {name=CWC0NB value=45f m=1}
-C {lab_pin.sym} 1000 1370 0 0 {name=l97 lab=C0N_B}
-C {lab_pin.sym} 1000 1430 0 0 {name=l98 lab=VSS}
-C {capa.sym} 1160 1400 0 0 {name=CWC0NT value=19f m=1}
-C {lab_pin.sym} 1160 1370 0 0 {name=l99 lab=C0N_T}
-C {lab_pin.sym} 1160 1430 0 0 {name=l100 lab=VSS}

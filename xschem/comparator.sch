@@ -12,7 +12,7 @@ C {opin.sym} -400 -320 0 0 {name=p5 lab=QB}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VSS}
 T {StrongARM latch. XA falls first when INP is above INN, which sets Q} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M0 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M0 L=1 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -21,7 +21,7 @@ C {lab_pin.sym} 320 430 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 280 400 0 0 {name=l3 lab=CLK}
 C {lab_pin.sym} 320 400 0 0 {name=l4 lab=VSS}
 T {W 1 L 1: weak tail, a 2 ns integration keeps the input noise near 160 uV} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M1 L=0.5 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M1 L=0.5 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 280 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 180 250 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} 220 250 0 0 {name=l8 lab=VSS}
 T {W 32 L 0.5: input pair near weak inversion for gm/I, 16 um2 for offset} 240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M2 L=0.5 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M2 L=0.5 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -205,39 +205,3 @@ C {lab_pin.sym} 2370 220 0 0 {name=l89 lab=QB}
 C {lab_pin.sym} 2370 280 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 2330 250 0 0 {name=l91 lab=Q}
 C {lab_pin.sym} 2370 250 0 0 {name=l92 lab=VSS}
-C {capa.sym} 100 600 0 0 {name=CW1 value=1f m=1}
-C {lab_pin.sym} 100 570 0 0 {name=l93 lab=TAIL}
-C {lab_pin.sym} 100 630 0 0 {name=l94 lab=VSS}
-T {estimate: tail net, 1 fF} 120 550 0 0 0.15 0.15 {}
-C {capa.sym} 250 600 0 0 {name=CW2 value=1f m=1}
-C {lab_pin.sym} 250 570 0 0 {name=l95 lab=DP}
-C {lab_pin.sym} 250 630 0 0 {name=l96 lab=VSS}
-C {capa.sym} 400 600 0 0 {name=CW3 value=1f m=1}
-C {lab_pin.sym} 400 570 0 0 {name=l97 lab=DN}
-C {lab_pin.sym} 400 630 0 0 {name=l98 lab=VSS}
-C {capa.sym} 550 600 0 0 {name=CW4 value=2f m=1}
-C {lab_pin.sym} 550 570 0 0 {name=l99 lab=XA}
-C {lab_pin.sym} 550 630 0 0 {name=l100 lab=VSS}
-T {estimate: latch outputs run to the output inverters, 2 fF} 570 550 0 0 0.15 0.15 {}
-C {capa.sym} 700 600 0 0 {name=CW5 value=2f m=1}
-C {lab_pin.sym} 700 570 0 0 {name=l101 lab=XB}
-C {lab_pin.sym} 700 630 0 0 {name=l102 lab=VSS}
-C {capa.sym} 850 600 0 0 {name=CW6 value=1f m=1}
-C {lab_pin.sym} 850 570 0 0 {name=l103 lab=SET}
-C {lab_pin.sym} 850 630 0 0 {name=l104 lab=VSS}
-C {capa.sym} 1000 600 0 0 {name=CW7 value=1f m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l105 lab=RESET}
-C {lab_pin.sym} 1000 630 0 0 {name=l106 lab=VSS}
-C {capa.sym} 1150 600 0 0 {name=CW8 value=0.5f m=1}
-C {lab_pin.sym} 1150 570 0 0 {name=l107 lab=NQ1}
-C {lab_pin.sym} 1150 630 0 0 {name=l108 lab=VSS}
-C {capa.sym} 1300 600 0 0 {name=CW9 value=0.5f m=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l109 lab=NQB1}
-C {lab_pin.sym} 1300 630 0 0 {name=l110 lab=VSS}
-C {capa.sym} 1450 600 0 0 {name=CW10 value=3f m=1}
-C {lab_pin.sym} 1450 570 0 0 {name=l111 lab=Q}
-C {lab_pin.sym} 1450 630 0 0 {name=l112 lab=VSS}
-C {capa.sym} 1600 600 0 0 {name=CW11 value=3f m=1}
-C {lab_pin.sym} 1600 570 0 0 {name=l113 lab=QB}
-C {lab_pin.sym} 1600 630 0 0 {name=l114 lab=VSS}
-T {estimate: 3 fF on Q and QB toward the logic, 0.5 to 1 fF on inner nets} 100 700 0 0 0.15 0.15 {}

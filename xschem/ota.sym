@@ -23,9 +23,18 @@ T {OUTP} 95 -46 0 1 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=OUTN dir=out}
 L 4 100 -20 120 -20 {}
 T {OUTN} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=BUFP dir=out}
+L 4 100 20 120 20 {}
+T {BUFP} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=BUFN dir=out}
+L 4 100 40 120 40 {}
+T {BUFN} 95 34 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=VCM dir=out}
 L 4 100 0 120 0 {}
 T {VCM} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=VCML dir=out}
+L 4 100 60 120 60 {}
+T {VCML} 95 54 0 1 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=CMCLK dir=in}
 L 4 -120 20 -100 20 {}
 T {CMCLK} -95 14 0 0 0.2 0.2 {}
