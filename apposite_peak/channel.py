@@ -27,7 +27,7 @@ WAIT_FRAMES = 24
 
 # Size the run for the longest search, 16 steps of two frames, and stop it a few frames after CAL_DONE
 FRAMES = WAIT_FRAMES + 2 * TAPS + 8
-DONE_DELAY = 1e-6
+DONE_DELAY = 0.6e-6
 
 # ngspice takes the print step as its largest time step. The ring and the sampling edges hold
 # the step near 50 ps by the truncation-error control alone, so the largest step only sets the

@@ -47,17 +47,17 @@ set sizes {
     MP15   pfet_01v8      52   0.5  13
     MP14C  pfet_01v8      40   0.5  10
     MP15C  pfet_01v8      40   0.5  10
-    MXP    nfet_01v8      12   0.15 1
-    MXN    nfet_01v8      12   0.15 1
-    MXPP   pfet_01v8      12   0.15 1
-    MXNP   pfet_01v8      12   0.15 1
+    MXP    nfet_01v8      4    0.15 1
+    MXN    nfet_01v8      4    0.15 1
+    MXPP   pfet_01v8      4    0.15 1
+    MXNP   pfet_01v8      4    0.15 1
     MBB    pfet_01v8      20   1    4
     MBSP   pfet_01v8      40   1    8
     MBSN   pfet_01v8      40   1    8
     MFP    pfet_01v8_lvt  20   0.5  4
     MFN    pfet_01v8_lvt  20   0.5  4
-    MK1P   pfet_01v8      1    0.15 1
-    MK1N   nfet_01v8      0.5  0.15 1
+    MK1P   pfet_01v8      4    0.15 1
+    MK1N   nfet_01v8      2    0.15 1
     MK2P   pfet_01v8      1    0.15 1
     MK2N   nfet_01v8      0.5  0.15 1
     RB     res            1    55   4
@@ -80,10 +80,13 @@ set sizes {
     CCN    mim            31   31   1
     CXP    mim            55   55   1
     CXN    mim            55   55   1
-    CS1P   mim            5    5    1
-    CS1N   mim            5    5    1
-    CQ1P   mim            5    5    1
-    CQ1N   mim            5    5    1
+    CDR    mim            22   22   1
+    CD1    mim            22   22   1
+    CD2    mim            22   22   1
+    CS1P   mim            7    7    1
+    CS1N   mim            7    7    1
+    CQ1P   mim            7    7    1
+    CQ1N   mim            7    7    1
     CS2P   mim            7    7    1
     CS2N   mim            7    7    1
     CQ2P   mim            7    7    1
@@ -119,7 +122,7 @@ set connections {
     MN9 {SP VBN1 VSS}     MN10 {SN VBN1 VSS}
     MN12 {OUTP V1P T2}    MN13 {OUTN V1N T2}    MT2 {T2 VBN2 VSS}
     MP14 {OUTP VBP2 VDD}  MP15 {OUTN VBP2 VDD}  MP14C {OUTP CMC2G VDD} MP15C {OUTN CMC2G VDD}
-    MXP {OUTP CMCLK CXP}  MXN {OUTN CMCLK CXN}  MXPP {OUTP CK1B CXP}  MXNP {OUTN CK1B CXN}
+    MXP {OUTP CMCLK CXP}  MXN {OUTN CMCLK CXN}  MXPP {OUTP CMCLK_B CXP} MXNP {OUTN CMCLK_B CXN}
     MBB {VBB VBB VDD}     MBSP {BUFP VBB VDD}   MBSN {BUFN VBB VDD}
     MFP {VSS OUTP BUFP}   MFN {VSS OUTN BUFN}
     MK1P {CK1B CMCLK VDD} MK1N {CK1B CMCLK VSS} MK2P {CK2B CMCLK_B VDD} MK2N {CK2B CMCLK_B VSS}
@@ -129,6 +132,7 @@ set connections {
     RZP {ZP V1P}          RZN {ZN V1N}          RF1 {CMC1G CMC1S}     RF2 {CMC2G CMC2S}
     CVCM {VCM VSS}        CVCML {VCML VSS}      CCP {ZP OUTP}         CCN {ZN OUTN}
     CXP {ZP CXP}          CXN {ZN CXN}
+    CDR {VREF1 VSS}       CD1 {VBP1 VDD}        CD2 {VBP2 VDD}
     CS1P {CMC1S V1P}      CS1N {CMC1S V1N}      CQ1P {Q1PT Q1PB}      CQ1N {Q1NT Q1NB}
     CS2P {CMC2S OUTP}     CS2N {CMC2S OUTN}     CQ2P {Q2PT Q2PB}      CQ2N {Q2NT Q2NB}
 }
@@ -149,23 +153,26 @@ foreach side {P N} {
 }
 
 # Floor plan, from the bottom
+# The divider resistors separate the bias core's RB from the CMFB replica's RREP, whose node
+# the CMFB switches kick at every CMCLK edge. Every device on BN sits in the bias rows, so BN
+# needs no trunk past the clocked rows.
 # Each row faces a routing channel: "up" rows lie below their channel, "down" rows above it.
 # A row lists its centre devices from left to right, then its P and N twins from the centre
 # outward. A twin on the N side is the mirror image of its P twin in pins and wiring.
 set rows {
     {spare     up   {} {}}
-    {resistors down {RB RREP RV1 RV2 RV3 RV4 RV5 RV6 RV7 RV8} {}}
-    {bias_n    up   {MS2 MS3 MB1 MB2 MDT MD1 MDC MDR MD5 MBN1 MBN2 MBN3} {}}
+    {resistors down {RB RV1 RV2 RV3 RV4 RV5 RV6 RV7 RV8 RREP} {}}
+    {bias_n    up   {MS2 MS3 MB1 MB2 MDT MD1 MDC MDR MD5 MBN1 MBN2 MBN3 MBN4} {}}
     {bias_p    down {MS1 MB3 MB4 MBP1 MBP2 MBP3 MBP4 MBP5 MD2 MD3 MD4} {}}
     {first_n   up   {PAIR} {{MN7 MN8} {MN9 MN10}}}
     {first_p   down {MT} {{MP5 MP6} {MP3 MP4} {MP3C MP4C}}}
-    {second_n  up   {MT2 MBN4} {{MN12 MN13} {MXP MXN} {RZP RZN} {MFP MFN}}}
+    {second_n  up   {MT2} {{MN12 MN13} {MXP MXN} {RZP RZN} {MFP MFN}}}
     {second_p  down {MBB} {{MP14 MP15} {MP14C MP15C} {MXPP MXNP} {MBSP MBSN}}}
     {cmfb_n    up   {MK1N MK2N} {{SA1PBN SA1NBN} {SA1PTN SA1NTN} {SB1PBN SB1NBN} {SB1PTN SB1NTN} {SA2PBN SA2NBN} {SA2PTN SA2NTN} {SB2PBN SB2NBN} {SB2PTN SB2NTN}}}
     {cmfb_p    down {MK1P MK2P} {{SA1PBP SA1NBP} {SA1PTP SA1NTP} {SB1PBP SB1NBP} {SB1PTP SB1NTP} {SA2PBP SA2NBP} {SA2PTP SA2NTP} {SB2PBP SB2NBP} {SB2PTP SB2NTP}}}
     {caps_cmfb up   {RF1 RF2} {{CS1P CS1N} {CQ1P CQ1N} {CS2P CS2N} {CQ2P CQ2N}}}
-    {caps_mil  down {CVCM} {{CCP CCN}}}
-    {caps_hold up   {CVCML} {{CXP CXN}}}
+    {caps_mil  down {CVCM CDR} {{CCP CCN}}}
+    {caps_hold up   {CVCML CD1 CD2} {{CXP CXN}}}
     {top       down {} {}}
 }
 
@@ -812,7 +819,13 @@ for {set c 0} {$c < $channel_count} {incr c} {
     set start [expr {$front_low + [dict get $lower reach] + 0.6}]
     set tracks {}
     set i 0
+    set previous_clock 0
     foreach key [dict get [lindex $channels $c] order] {
+        # Set clock tracks, and the replica node that the CMFB switches kick, 2.4 um apart from
+        # the others, which keeps their coupling to bias and CMFB control tracks near 2 fF
+        set clock [expr {$key in {CMCLK CMCLK_B CK1B CK2B T2R}}]
+        if {$i > 0 && $clock != $previous_clock} {incr i 3}
+        set previous_clock $clock
         dict set tracks $key [expr {$start + 0.4 + $i * $::track_pitch}]
         incr i
     }
@@ -852,8 +865,20 @@ set common_keys {}
 foreach key $trunk_keys {
     if {[net_side $key] < 0} {lappend twin_keys $key} else {lappend common_keys $key}
 }
+# Keep the clock trunks outermost, 4 um from the rest, because a full-swing clock beside a
+# bias or CMFB control trunk along the cell's height couples about 10 fF into it.
+set clock_keys {}
+set quiet_keys {}
+foreach key $common_keys {
+    if {$key in {CMCLK CMCLK_B CK1B CK2B T2R}} {lappend clock_keys $key} else {lappend quiet_keys $key}
+}
 set i 0
-foreach key [concat $twin_keys $common_keys] {
+foreach key [concat $twin_keys $quiet_keys] {
+    set trunk_x($key) [expr {$edge + $i * $::track_pitch}]
+    incr i
+}
+set i [expr {$i + 5}]
+foreach key $clock_keys {
     set trunk_x($key) [expr {$edge + $i * $::track_pitch}]
     incr i
 }
