@@ -7,10 +7,51 @@ connect the head's wire to WIRE and its coil to COIL_P and COIL_N, supply a 16 M
 clock and a 10 uA bias current, and release RST_N. After a wait of 24 frames (12 us)
 the search runs, and CAL_DONE rises with the chosen tap on TAP[3:0].
 
-Every figure here comes from the transistor-level schematics, with junction areas and
-estimated wire loads, in one ``signoff run signoff/mi_channel.toml`` made by
-``make test``. A figure marked *model* would come from the Python model, which is not
-built yet.
+Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by
+``make test``, with the op-amp, comparator and capacitor bank simulated from their
+extracted layouts and every other block from its schematic with junction areas and
+estimated wire loads. The noise figure is an estimate from ``.noise``. A figure marked
+*model* would come from the Python model, which is not built yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V core supply and ground
+   * - VDD_DRV
+     - supply
+     - Supply of the wire driver's last stage, equal to VDD
+   * - CLK
+     - input
+     - 16 MHz clock
+   * - RST_N
+     - input
+     - Active-low reset, restarts the wait and the search
+   * - IBIAS
+     - input
+     - 10 uA into the pin, sets the delay line's tap step
+   * - MANUAL, TAP_SET[3:0]
+     - input
+     - Select TAP_SET in place of the calibrated tap outside the search
+   * - WIRE
+     - output
+     - Wire current to the MI head
+   * - COIL_P, COIL_N
+     - input
+     - Coil of the MI head, held at VCML = VDD/4 through 20 kohm each
+   * - TAP[3:0], CAL_DONE, CAL_FAIL
+     - output
+     - Tap in use, search finished, search ended at tap 15 without a peak
+   * - VOUT_P, VOUT_N
+     - output
+     - Op-amp buffer outputs, about 0.5 V above VDD/2, for at most 50 fF each
 
 Operating conditions
 --------------------
@@ -38,9 +79,16 @@ Operation
 The logic divides CLK by eight into slots s0 to s7. FIRE rises at the start of s0 and
 launches the wire driver and the delay line from one buffered net. The input switches
 track the coil until the selected tap's edge ends SMPL, which is the sampling instant.
-HOLD (s1, s2) stores the op-amp's offset on C0, AMP (s3 to s5) moves the sample from C1
-into C2, or into C2c during calibration, and the comparator is strobed at the start of
-s6 in the second frame of a calibration pair.
+HOLD (mid-s1 to s2) stores the op-amp's offset on C0, AMP (mid-s3 to s5) moves the sample
+from C1 into C2, or into C2c during calibration, and the comparator is strobed at the
+start of s6 in the second frame of a calibration pair. CMCLK, high from s2 to mid-s3,
+clocks the op-amp's common-mode feedback and adds its HOLD compensation, so the noise that
+HOLD leaves on C0 is that of a slower loop.
+
+The coil, the C1 plates and the summing nodes sit at VCML = VDD/4, which the op-amp's
+divider makes. There the NMOS sampling gates have about 0.8 V of overdrive even at 1.62 V
+and 0 C, so C1 tracks the coil within 0.1 ns at every corner. The op-amp's PMOS follower
+outputs drive the comparator and the VOUT pins, outside every feedback loop.
 
 During calibration, frame A samples tap k with POL low after C2c is reset, and frame B
 samples tap k+1 with POL high. The op-amp then holds G (Vs(k+1) - Vs(k)) with G = 4, and
@@ -63,54 +111,65 @@ Performance
      - ff_hot
    * - Calibrated tap from the coil voltage's peak
      - at most 1 tap
-     - 0.17
-     - 1.13 (missed)
-     - 0.07
+     - 0.16
+     - 0.15
+     - 0.06
    * - Calibrated tap from the sweep's peak
      - at most 1 tap
      - 0
-     - 1
      - 0
+     - 0
+   * - Sampled amplitude's lag behind the coil voltage
+     - at most 0.3 ns
+     - 0.065
+     - 0.087
+     - 0.054
    * - Tap 0 ahead of the coil voltage's peak
      - at least 1 tap
-     - 2.15
-     - 1.85
-     - 2.04
+     - 2.14
+     - 1.83
+     - 2.03
    * - Tap step over 1.62 to 1.98 V and 0 to 70 C
      - 1.0 to 2.0 ns
-     - 1.30 to 1.50
-     - 1.34 to 1.52
-     - 1.28 to 1.53
+     - 1.29 to 1.50
+     - 1.34 to 1.50
+     - 1.28 to 1.52
    * - Op-amp phase margin, worst loop
      - at least 55 deg
-     - 80.1
-     - 83.1
-     - 77.1
+     - 64.2
+     - 61.9
+     - 68.6
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 101.3
-     - 102.4
-     - 100.6
+     - 99.7
+     - 100.7
+     - 100.4
+   * - AMP settling at the end of the window
+     - at least 99.5 %
+     - 99.99
+     - 99.88
+     - 100.00
    * - Bias start-up
      - at most 10 us
-     - 4.11
-     - 4.17
-     - 3.36
+     - 4.1
+     - 6.6
+     - 3.6
    * - Detector offset, sigma of 30 samples
      - at most 3 mV
-     - 0.98
-     - 0.99
-     - 1.13
+     - 2.55
+     - 3.42 (missed)
+     - 1.60
    * - Detector noise, estimate from ``.noise``
      - at most 300 uVrms
-     - 371 (missed)
-     - 290
-     - 454 (missed)
+     - 259
+     - 243
+     - 292
 
 The channel bench gives the first four rows, the taps bench the step, the opamp_ac
-bench the margins, the startup bench the start-up time (the worse of a 1 us supply ramp
-and a start from the bias's zero-current state), and the offset and noise benches the
-detector rows.
+bench the margins and the settling, the startup bench the start-up time (the worse of a
+1 us supply ramp and a start from the bias's zero-current state, sampled once a frame),
+and the offset and noise benches the detector rows. The detector offset misses at ss_cold
+in this release, and ``signoff/pending`` gives what is known of it.
 
 Tap sweep
 ---------
@@ -118,55 +177,61 @@ Tap sweep
 .. image:: sweep_tt.png
 
 The channel bench sweeps all 16 taps under MANUAL during the wait and then runs the
-search. The sampled amplitude peaks at the tap nearest the coil voltage's peak, and
-the search keeps that tap.
+search. The sampled amplitude peaks at the tap nearest the coil voltage's peak, and the
+search keeps that tap. The plot is from ``make channel`` at tt.
 
-.. list-table:: Sweep at tt (channel bench)
+Drawn cells
+-----------
+
+The detector's three cells are drawn by the scripts in ``layout/`` (``make layout``) and
+signed off in their own configurations, each with zero DRC errors in the kit's KLayout
+deck and Magic's full rules and an LVS match.
+
+.. list-table::
    :header-rows: 1
 
-   * - Tap
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-   * - Sampling instant after the wire edge (ns)
-     - 1.74
-     - 3.12
-     - 4.48
-     - 5.86
-     - 7.22
-     - 8.62
-   * - Sample (mV)
-     - 48.4
-     - 82.2
-     - 98.4
-     - 96.3
-     - 78.0
-     - 47.4
+   * - Cell
+     - Size
+     - Own row, tt / ss_cold / ff_hot
+   * - ota
+     - 262 x 288 um
+     - HOLD phase margin 91.9 / 61.9 / 110.4 deg
+   * - comparator
+     - 16.7 x 15.4 um
+     - decision time at 1 mV 2.27 / 3.22 / 1.84 ns
+   * - cap_bank
+     - 159 x 220 um
+     - calibration gain 3.987 / 3.989 / 3.986
 
-The coil voltage peaks 4.72 ns after the wire current's edge, and the mean tap step is
-1.38 ns.
+.. image:: layout_ota.png
+   :width: 45%
+.. image:: layout_comparator.png
+   :width: 25%
+.. image:: layout_cap_bank.png
+   :width: 25%
+
+The op-amp's input pair is one interdigitated array with a dummy at each end, and its
+twin devices sit side by side in one orientation with mirrored wiring. Clock tracks keep
+2.4 um from quiet nets. The comparator's input pair is interdigitated with dummies, and
+the capacitor bank's 375 fF units form a common-centroid array in a ring of dummies, with
+VSS shields between summing-node and output wires.
 
 Power
 -----
 
-At tt the channel draws 1.10 mW from VDD and VDD_DRV once the wire's own dissipation
-is taken off, averaged over whole frames after calibration in the channel bench. The
-budget's 40 uW for the logic is added to that, which gives the judged 1.14 mW against
-1.5 mW. The wire driver's last stage is sized for a pull-up resistance near 1 ohm, because its
-conduction loss during the 62.5 ns pulse counts in this figure and the wire's does not.
+At tt the channel draws 1.23 mW from VDD and VDD_DRV once the wire's own dissipation is
+taken off, averaged over whole frames after calibration in the channel bench. The budget's
+40 uW for the logic is added to that, which gives the judged 1.27 mW against 1.5 mW. The
+op-amp with its bias, CMFB and buffer takes 419 uA at tt in the startup bench. The wire
+driver's last stage is sized for a pull-up resistance near 1 ohm, because its conduction
+loss during the 62.5 ns pulse counts in this figure and the wire's does not.
 
 Limitations
 -----------
 
-The following are not met or not built yet, and are listed in ``signoff/pending``:
-
-* The detector noise estimate misses 300 uVrms at tt and ff_hot. The op-amp's noise
-  in HOLD and AMP sets the total.
-* The op-amp has no output buffer. Its second stage drives the feedback capacitors and
-  the comparator.
-* The Python model, the logic's self-checking bench and reset test, its OpenROAD flow and
-  the layout of the detector are not built yet. Until the flow reports the logic's
-  power, the supply power adds the budget's 40 uW for it.
+The detector offset misses its limit at ss_cold (3.42 mV sigma), and the offset without
+mismatch reaches -4.4 mV at 1.98 V with high passives. The following are not built yet and
+are listed in ``signoff/pending``: the Python model
+and its rows, the logic's self-checking bench and reset test, its OpenROAD flow, the flag
+for a head that gives no ring, and the planted faults of the logic and the model. Until
+the flow reports the logic's power, the supply power adds the budget's 40 uW for it.

@@ -146,7 +146,8 @@ offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
      - opamp_ac and startup loaded the op-amp with stand-in gates and a 70 fF comparator.
      - low
      - Both benches use the sampler's own tgate cells at their sizes and the comparator
-       cell on the buffer outputs.
+       cell on the buffer outputs. The startup bench clocks the op-amp with CMCLK and its
+       inverse, as the channel does.
      - The three phase-margin rows and row bias_startup.
    * - T1
      - A buffer inside the loops costs phase margin or power, and a plain follower
@@ -176,7 +177,6 @@ offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
      - A fault caught through the channel bench would rerun it at every corner.
      - high
      - Every fault aims at a short bench or at LVS. The channel bench is listed first,
-       its largest step is 2.5 ns outside 0.5 ns grids over each frame's ring, and its
-       transient stops after CAL_DONE.
+       its largest step is 2.5 ns, and its transient stops three frames after CAL_DONE.
      - The whole CI time in ``runs/cpu_time.rst``.
 

@@ -158,3 +158,39 @@ Noise over the limit with the drawn capacitor bank
    calibration gain at 3.99, add about 180 fF to ground on each summing node. The noise
    gain rose and noise_uv at ff_hot went from 288 to 304 uV. More HOLD compensation and
    a smaller zero resistor brought it to 294 uV (``runs/detector_noise.rst``).
+
+Bias kicked by the op-amp's clock wiring
+   In the first drawing of the op-amp, clock trunks and tracks ran 0.5 um from the bias
+   and CMFB control lines, with 11 fF from CMCLK to BN and to CMC2S, and 23 fF from the
+   CMFB replica's node T2R to the bias core's RB node. Every CMCLK edge moved the bias
+   current by 10 % and the output common mode by 2.7 %. Clock tracks and trunks now keep
+   2.4 um from quiet nets, BN stays in the bias rows, and VREF1, VBP1 and VBP2 each have
+   1 pF of decoupling.
+
+HOLD compensation switches kicking the outputs
+   Wide switches (W 12 um) on the HOLD compensation, with the PMOS on the op-amp's slow
+   internal CK1B, moved the output common mode by 1 % at every CMCLK edge. The switches
+   are W 4 um NMOS and PMOS on CMCLK and CMCLK_B, so their clock feedthrough cancels, and
+   the inverter that makes CK1B is four times stronger.
+
+Start-up judged on clock spikes
+   With its outputs clocked, the op-amp repeats a common-mode pattern every frame (about
+   0.6 % between phases and spikes of 1 % for 2 ns at the CMCLK edges), which the start-up
+   bench's continuous 1 % band read as never settled. The bench now samples the outputs
+   and the bias once a frame, where the circuit has been still for 400 ns, and prints the
+   common-mode ripple beside the settling time. The band and the limit are unchanged. The
+   bench's old non-overlapping clocks are replaced by CMCLK and its inverse, as in the
+   channel.
+
+First-stage CMFB divider
+   Doubling the CMFB share of the top sources doubled the gate capacitance under the
+   first stage's sense capacitors, and at ss, 1.8 V and 0 C the CMFB loop's gain stayed
+   under 1, so opamp_ac found no crossover. The sense and store capacitors are now
+   100 fF.
+
+Channel bench's samples against its step
+   Raising the channel bench's largest step from 0.5 to 2.5 ns moved the samples by up
+   to 0.67 mV, while a 0.4 ns run moved them by up to 0.93 mV from the same 0.5 ns run.
+   The samples carry that much of the simulator's own edge-timing noise, so the 0.1 mV
+   agreement aimed for is not reached at any step (``runs/channel_step.rst``).
+

@@ -1,8 +1,9 @@
 Calibration against the induced-voltage peak
 ============================================
 
-The calibration_peak row (cal_peak_error_taps at most 1 tap at every corner) is met at
-tt and ff_hot and missed at ss_cold. Both runs below are the channel bench.
+The calibration_peak row (cal_peak_error_taps at most 1 tap at every corner) was met at
+tt and ff_hot and missed at ss_cold in the first two runs below. All runs are the channel
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,25 @@ coil voltage, because the sampling switches and the coil's 40 ohm track C1 with 
 constant near 0.5 ns at the slow corner. Tap 3 then opens 1.64 ns after the coil
 voltage's peak, 1.13 taps at the 1.44 ns step.
 
-The fix that remains is to cut the tracking lag (wider coil-side and tap-timed switches,
-or a smaller C1 within the noise budget) so that the sampled peak sits within a fraction
-of a tap of the coil voltage's peak. No attempt at that fix has been run yet, so the row
-stands in ``signoff/pending`` with its figure.
+Run 3 moved the sampled side out of the mid-rail hole. The coil, the C1 plates and the
+summing nodes sit at VCML = VDD/4, where the NMOS halves of the sampling gates keep 0.8 V of
+overdrive at ss, 1.62 V and 0 C. The channel bench now prints ``sample_lag_ns``, the lag of
+the C1 voltage's first peak behind the coil voltage's in sweep frames that sample after the
+peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command and corner
+     - Cells
+     - cal_peak_error_taps (tt, ss_cold, ff_hot)
+     - sample_lag_ns (tt, ss_cold, ff_hot)
+   * - 3
+     - ``signoff sim signoff/mi_channel.toml channel --corner C`` at each corner
+     - sampled side at VCML, op-amp, comparator and bank extracted
+     - 0.15, 0.15, 0.06 (tap 2 kept at every corner)
+     - 0.065, 0.087, 0.054
+
+The row is met at every corner in run 3. The figures of record are those of the full
+sign-off in ``README.md``.

@@ -90,11 +90,12 @@ op-amp's GBW.
      - 
      - 
      - 290
-   * - kept
-     - Attempt 9 (extracted bank, schematic op-amp)
-     - 258
-     - 240
-     - 294
+   * - 11
+     - HOLD compensation 6 pF with W 4 um switches, bias lines decoupled, op-amp drawn and
+       extracted, from ``bash .ci/run`` (every detector cell extracted)
+     - 259
+     - 243
+     - 292
 
-The row is met on these runs, with 6 uV of margin at ff_hot. The figures of record are
-those of the full sign-off, in ``README.md``.
+The row is met in run 11, with 8 uV of margin at ff_hot, and 295 uV at the worst corner
+crossing (``runs/corner_crossings.rst``).

@@ -2,7 +2,7 @@
 
 apposite-peak is the peak-sampling read-out channel for the magnetoimpedance (MI) head of an implantable magnetomyography chip, designed on SKY130 at 1.8 V. A current edge excites the head's wire, and a transmission gate samples the damped ring that the coil picks up. One tap of a 16-stage delay line times the sample. At power-on the channel finds, by itself, the tap nearest the peak of the induced voltage. The technique is the automatic loop-gain enhancement of *An Automatic Loop Gain Enhancement Technique in Magnetoimpedance-Based Magnetometer* (Akita et al., IEEE Journal of Solid-State Circuits, 2022), Section II-C. With the field held constant, the amplifier holds the difference between the samples at successive taps, the comparator gives its sign, and the search steps the tap from zero until that sign first turns negative.
 
-Every analog block is a transistor-level schematic on the kit's devices, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
+Every analog block is a transistor-level design on the kit's devices, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The zero-crossing detector (the op-amp with its bias, common-mode feedback and output buffer, the comparator and the capacitor bank) is drawn, and every bench simulates its extracted layout. The sampled side of the channel (the coil, the C1 plates and the summing nodes) sits at VCML = VDD/4, where the sampling gates keep their overdrive at the slow corner.
 
 ## Block diagram
 
@@ -12,40 +12,51 @@ Every analog block is a transistor-level schematic on the kit's devices, and the
  MANUAL, ────►                  └──► delay_line ─16 taps─► tap_mux ─► SMPL, SMPL_B        │
  TAP_SET[3:0]    │  ▲                              ▲ TAP[3:0]          │                  ▼
                  │  │ COMP                         │                   └──────► sampler (C1, C0, C2, C2c)
-                 │  └─────────── comparator ◄───── ota ◄──────────────────────────────────┘
+                 │  └─ comparator ◄─ BUFP/BUFN ─ ota ◄────────────────────────────────────┘
                  └── SW, HOLD, AMP, RST2, POL, STROBE, CE, CMCLK ──► sampler, ota, comparator
 ```
 
-The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns slots, so the wire is pulsed at 2 MHz. A calibration step takes a pair of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap k+1 with POL high, so the op-amp's output holds G (Vs(k+1) - Vs(k)) with G = C1/C2c = 4. COMP is 1 while the samples still rise.
+The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns slots, so the wire is pulsed at 2 MHz. A calibration step takes a pair of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap k+1 with POL high, so the op-amp's output holds G (Vs(k+1) - Vs(k)) with G = C1/C2c = 4. COMP is 1 while the samples still rise. The op-amp's PMOS follower outputs BUFP and BUFN drive the comparator and the VOUT pins outside every loop, and CMCLK adds 6 pF of compensation from s2 to mid-s3, which cuts the noise that HOLD stores on C0.
 
 ## Results
 
-The figures below come from the schematics with junction areas and estimated wire loads. Each names the run that made it.
-
-All figures come from one run of `make test` on a fresh clone, which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
+All figures come from one run of `make test` on a fresh clone (`bash .ci/run`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
 
 | Specification row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.17 | 1.13 | 0.07 | channel | met at tt and ff_hot, missed at ss_cold |
-| Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 1 | 0 | channel | met |
-| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.15 | 1.85 | 2.04 | channel | met |
-| Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.14 | | | channel | met |
-| Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.30 to 1.50 | 1.34 to 1.52 | 1.28 to 1.53 | taps | met |
-| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 80.1 | 83.1 | 77.1 | opamp_ac | met |
-| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 81.4 | 84.3 | 78.8 | opamp_ac | met |
-| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 101.3 | 102.4 | 100.6 | opamp_ac | met |
-| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.11 | 4.17 | 3.36 | startup | met |
-| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 0.98 | 0.99 | 1.13 | offset | met |
-| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 371 | 290 | 454 | noise | missed at tt and ff_hot |
+| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.16 | 0.15 | 0.06 | channel | met |
+| Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 0 | 0 | channel | met |
+| Sampled amplitude's lag behind the coil voltage (`sample_lag_ns`, the project's own row) | at most 0.3 ns | 0.065 | 0.087 | 0.054 | channel | met |
+| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.14 | 1.83 | 2.03 | channel | met |
+| Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.27 | | | channel | met |
+| Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.29 to 1.50 | 1.34 to 1.50 | 1.28 to 1.52 | taps | met |
+| Tap step, 10 fixed-seed mismatch samples (the project's own row) | 1.0 to 2.0 ns | 1.22 to 1.63 | | | taps | met |
+| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 64.2 | 61.9 | 68.6 | opamp_ac | met |
+| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 64.2 | 61.9 | 68.6 | opamp_ac | met |
+| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 99.7 | 100.7 | 100.4 | opamp_ac | met |
+| AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.88 | 100.00 | opamp_ac | met |
+| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 6.6 | 3.6 | startup | met |
+| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 2.55 | 3.42 | 1.60 | offset | missed at ss_cold |
+| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 259 | 243 | 292 | noise | met |
 | Model against transistors | 5 %, 1 tap | | | | channel | the model is not built yet |
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2 at tt and ff_hot. At ss_cold the samples at taps 2 and 3 differ by 0.24 mV, and the search keeps tap 3 (`runs/calibration_peak.rst`).
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2. The detector offset, met by the first landing on the schematic at 0.98 to 1.13 mV, now misses at ss_cold. Its samples split between the nominal 0.125 mV and values of -3 to -10 mV, and the cause is not found yet.
 
-The tap sweep and the calibrated tap at tt, from `make channel`:
+The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
+
+| Cell | Size | Own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota | 262 x 288 um | Phase margin in HOLD at unity feedback, at least 55 deg | 91.9 | 61.9 | 110.4 |
+| comparator | 16.7 x 15.4 um | Decision time at 1 mV, at most 10 ns | 2.27 | 3.22 | 1.84 |
+| cap_bank | 159 x 220 um | Calibration gain C1/C2c as the summing node sees it, 3.96 to 4.04 | 3.987 | 3.989 | 3.986 |
+
+![Op-amp](doc/layout_ota.png) ![Comparator](doc/layout_comparator.png) ![Capacitor bank](doc/layout_cap_bank.png)
+
+The tap sweep and the calibrated tap at tt, from the channel bench of the same run (`make channel` redraws it):
 
 ![Tap sweep at tt](doc/sweep_tt.png)
 
-Rows that are not met yet, and every part of the specification not built yet, are listed with their reasons and best figures in `signoff/pending`, which `make test` prints.
+Rows that are not met yet, and every part of the specification not built yet, are listed with their reasons and best figures in `signoff/pending`, which `make test` prints. The blocks' shortest benches at the corner crossings are recorded in `runs/corner_crossings.rst`.
 
 ## Use
 
@@ -54,11 +65,13 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make channel` | Builds the netlists and the logic, runs the channel bench at tt (a supply ramp, a 16-tap sweep under MANUAL during the 24-frame wait, then the power-on search), prints its figures and writes `doc/sweep_tt.png` |
-| `make test` | Builds everything from source, runs `signoff run` on every configuration in `signoff/`, runs pytest and prints `signoff/pending` |
+| `make test` | Builds everything from source (netlists, the logic and the three layouts), runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` |
 
 `.ci/run` installs the packages that these need and runs `make test`.
 
-The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, and `signoff`. `signoff` is the sign-off tool that judges every bench against the specification's limits in `signoff/mi_channel.limits.toml`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` alone means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+Two more targets are for designers: `make layout` draws the detector's cells into `build/layout/`, and `make crossings` runs the blocks' shortest benches at the corner crossings (about 10 minutes, outside CI).
+
+The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, and `signoff`. `signoff` is the sign-off tool that judges every bench against the specification's limits in `signoff/mi_channel.limits.toml`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` alone means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Ports
 
@@ -72,16 +85,18 @@ The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xsch
 | MANUAL | input | Selects TAP_SET in place of the calibrated tap outside the search |
 | TAP_SET[3:0] | input | Tap for sweeps |
 | WIRE | output | Wire current to the MI head |
-| COIL_P, COIL_N | input | Coil of the MI head, held at VCM through 20 kohm each |
+| COIL_P, COIL_N | input | Coil of the MI head, held at VCML = VDD/4 through 20 kohm each |
 | TAP[3:0] | output | Tap in use |
 | CAL_DONE, CAL_FAIL | output | Search finished, and search ended at tap 15 without a peak |
-| VOUT_P, VOUT_N | output | Op-amp outputs |
+| VOUT_P, VOUT_N | output | Op-amp buffer outputs, about 0.5 V above VDD/2 |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics, netlisted by `make netlist` |
+| `layout/` | One Magic script for each drawn cell, and the layout plot script |
+| `crossings/` | The corner-crossings configuration, run by `make crossings` |
 | `spice/` | Upper levels as SPICE: `delay_line`, `sampler`, `mi_channel` |
 | `rtl/` | `mi_logic.sv` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the MI head model, `mi_head.spice` |
