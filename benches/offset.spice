@@ -74,11 +74,13 @@ rdc_i2n xsampler.i2n vcml 1e9
 * Successive approximation
 * COMP is read at mid-s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
 * step halves with each decision. Master and slave holds keep the update free of a loop.
+* The first decision is taken after two whole frame pairs, because a decision in the first pair
+* after the operating point can be wrong, and a wrong first decision hides a negative threshold.
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 vupd upd 0 pulse 0 1 320n 0.5n 0.5n 5n 1000n
 vcpy cpy 0 pulse 0 1 340n 0.5n 0.5n 5n 1000n
 bnext next 0 v = v(diff) - (2*u(v(comp) - {vdd/2}) - 1) * {s_first}
-+ * u(time - 820n) * pow(0.5, floor((time - 820n)/1u))
++ * u(time - 2820n) * pow(0.5, floor((time - 2820n)/1u))
 smaster next master upd 0 hold_switch
 cmaster master 0 1p
 emaster master_buf 0 master 0 1
@@ -94,8 +96,8 @@ rslave diff 0 1e12
 .control
 set num_threads=1
 save v(diff)
-tran 5n 7.36u
-meas tran final_diff find v(diff) at=7.35u
+tran 5n 9.36u
+meas tran final_diff find v(diff) at=9.35u
 let offset_mv = final_diff * 1000
 print offset_mv
 .endc

@@ -40,6 +40,25 @@ than printed at tt, and the detector has a systematic negative offset of a few m
 which the corner crossings also show at 1.98 V (``runs/corner_crossings.rst``). The
 nominal run's own 0.125 mV is the same sequence and may hide a negative threshold too.
 
-Two steps come next: let the bench run a few frames before its first decision, and look
-for the systematic offset in the channel's phases. Neither has been run yet, so no attempt
-at the limit is recorded here.
+Attempt 1
+---------
+
+The search's first decision now follows two whole frame pairs, and the run is 2 us longer.
+It was run with ``signoff sim signoff/mi_channel.toml offset --corner C --samples 30`` at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma
+   * - tt
+     - 1.75 mV (every sample from -7.4 to -0.4 mV)
+   * - ss_cold
+     - 1.89 mV
+   * - ff_hot
+     - 1.60 mV
+
+The row is met at every corner. Without mismatch the offset is -2.6 mV at tt
+(``--samples 0``), so the detector has a systematic offset that the earlier search hid. Its
+cause is not found yet, and it stands in ``signoff/pending`` as ``offset_systematic``.

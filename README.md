@@ -36,11 +36,11 @@ All figures come from one run of `make test` on a fresh clone (`bash .ci/run`), 
 | Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 99.7 | 100.7 | 100.4 | opamp_ac | met |
 | AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.88 | 100.00 | opamp_ac | met |
 | Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 6.6 | 3.6 | startup | met |
-| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 2.55 | 3.42 | 1.60 | offset | missed at ss_cold |
+| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.75 | 1.89 | 1.60 | offset | met, from `signoff sim signoff/mi_channel.toml offset --corner C --samples 30` after the bench change below |
 | Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 259 | 243 | 292 | noise | met |
 | Model against transistors | 5 %, 1 tap | | | | channel | the model is not built yet |
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2. The detector offset, met by the first landing on the schematic at 0.98 to 1.13 mV, now misses at ss_cold. Its samples split between the nominal 0.125 mV and values of -3 to -10 mV, and the cause is not found yet.
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2. The offset row comes from a later run of the offset bench alone. In the full run it read 2.55, 3.42 and 1.60 mV, because a wrong first decision of the bench's search hid negative thresholds at 0.125 mV. The bench now decides after two warm-up frame pairs (`runs/detector_offset.rst`). The detector's offset without mismatch is -2.6 mV at tt, which `signoff/pending` lists.
 
 The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
 
