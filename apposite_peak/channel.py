@@ -251,8 +251,7 @@ def stimulus(vdd):
 def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
     settings, manual = stimulus(vdd)
     stop = FIRST_FRAME + FRAMES * FRAME
-    saves = " ".join(TRACES.values())
-    names = " ".join(TRACES.values())
+    traces = " ".join(column_names())
     lines = [
         "MI channel from a supply ramp",
         f'.include "{header}"',
@@ -291,13 +290,13 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         "",
         ".control",
         "set num_threads=1",
-        f"save {saves} v(late)",
+        f"save {traces} v(late)",
         "option klu",
         f"stop when v(late) > {0.95 * vdd:.6g}",
         f"tran {MAX_STEP:.6g} {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table_path} {names}",
+        f"wrdata {table_path} {traces}",
         ".endc",
         ".end",
     ]
