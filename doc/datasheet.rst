@@ -7,8 +7,8 @@ connect the head's wire to WIRE and its coil to COIL_P and COIL_N, supply a 16 M
 clock and a 10 uA bias current, and release RST_N. After a wait of 24 frames (12 us)
 the search runs, and CAL_DONE rises with the chosen tap on TAP[3:0].
 
-Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by
-``make test``, with the op-amp, comparator and capacitor bank simulated from their
+Every figure here but the offset row comes from one ``signoff run signoff/mi_channel.toml``,
+made by ``make test`` in ``bash .ci/run`` on a fresh clone of commit 75f8905, with the op-amp, comparator and capacitor bank simulated from their
 extracted layouts and every other block from its schematic with junction areas and
 estimated wire loads. The noise figure is an estimate from ``.noise``. A figure marked
 *model* would come from the Python model, which is not built yet.
