@@ -20,14 +20,16 @@ vcmc cmc_s 0 pulse {vdd} 0 68.75n 0.5n 0.5n 405.75n 500n
 vce ce_s 0 {vdd}
 
 * Buffer the phases as the channel does
+* The op-amp's clock ends when HS has opened HOLD's unity-feedback switches, as in the channel.
 xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vdd vdd rst2 sky130_fd_sc_hd__buf_2
 xbamp amp_s 0 0 vdd vdd amp sky130_fd_sc_hd__buf_2
 xbpol pol_s 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
 xbstb stb_s 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
-xbcmc cmc_s 0 0 vdd vdd cmclk sky130_fd_sc_hd__buf_2
-xicmc cmclk 0 0 vdd vdd cmclk_b sky130_fd_sc_hd__inv_2
+xbcmc cmc_s 0 0 vdd vdd cmclk_in sky130_fd_sc_hd__buf_2
+xgcmc cmclk_in hs 0 0 vdd vdd cmclk_b sky130_fd_sc_hd__nand2_2
+xicmc cmclk_b 0 0 vdd vdd cmclk sky130_fd_sc_hd__inv_2
 xbsmp smp_s 0 0 vdd vdd smpl sky130_fd_sc_hd__buf_4
 xismp smpl 0 0 vdd vdd smpl_b sky130_fd_sc_hd__inv_2
 
@@ -43,7 +45,7 @@ xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n vcml vdd 0 sampler
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n hs vcml vdd 0 sampler
 xota sum_p sum_n out_p out_n buf_p buf_n vcm vcml cmclk cmclk_b vdd 0 ota
 xcomp buf_p buf_n strobe comp comp_b vdd 0 comparator
 xload comp 0 0 vdd vdd comp_l sky130_fd_sc_hd__buf_1
@@ -72,15 +74,20 @@ rdc_i2n xsampler.i2n vcml 1e9
 .nodeset v(xcomp.xa)={vdd} v(xcomp.xb)={vdd} v(xcomp.dp)={vdd} v(xcomp.dn)={vdd} v(comp)=0 v(comp_b)={vdd}
 
 * Successive approximation
-* COMP is read at mid-s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
-* step halves with each decision. Master and slave holds keep the update free of a loop.
-* The first decision is taken after two whole frame pairs, because a decision in the first pair
-* after the operating point can be wrong, and a wrong first decision hides a negative threshold.
+* COMP is read early in s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
+* step halves with each decision. Six decisions from 8 mV cover +-15.75 mV and leave the
+* threshold within 0.25 mV of the result. Master and slave holds keep the update free of a loop. Both
+* holds switch on edges that the phases already have (the coil envelope's rise and HOLD's), so
+* they add few time points.
+* The first decision is taken in the second whole frame pair, because the decision of the first
+* pair after the operating point can be wrong, and a wrong first decision hides a negative
+* threshold. With the search held, COMP's input in the second pair lies within 0.3 mV of its
+* later value at tt, ss_cold and ff_hot, under 0.1 mV referred to the coil.
 .model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
-vupd upd 0 pulse 0 1 320n 0.5n 0.5n 5n 1000n
-vcpy cpy 0 pulse 0 1 340n 0.5n 0.5n 5n 1000n
+vupd upd 0 pulse 0 1 290n 0.5n 0.5n 5n 1000n
+vcpy cpy 0 pulse 0 1 443.75n 0.5n 0.5n 5n 1000n
 bnext next 0 v = v(diff) - (2*u(v(comp) - {vdd/2}) - 1) * {s_first}
-+ * u(time - 2820n) * pow(0.5, floor((time - 2820n)/1u))
++ * u(time - 1820n) * pow(0.5, floor((time - 1820n)/1u))
 smaster next master upd 0 hold_switch
 cmaster master 0 1p
 emaster master_buf 0 master 0 1
@@ -95,9 +102,12 @@ rslave diff 0 1e12
 
 .control
 set num_threads=1
-save v(diff)
-tran 5n 9.36u
-meas tran final_diff find v(diff) at=9.35u
+* KLU factors the matrix in less time; a trial run found the same threshold to 1 uV.
+option klu
+* The last decision is in the master hold until the slave copies it in the next HOLD.
+save v(master)
+tran 5n 7.36u
+meas tran final_diff find v(master) at=7.35u
 let offset_mv = final_diff * 1000
 print offset_mv
 .endc

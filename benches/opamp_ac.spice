@@ -1,52 +1,6 @@
 Op-amp loop gains in the channel's feedback configurations
 
-* Kit MIM capacitor in 375 fF units, as in the capacitor bank
-.subckt bench_cap top bottom units=1
-xc top bottom sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54 mf={units} m={units}
-.ends
-
-* One side in HOLD, with the sampler's own gates
-* The output feeds the input through the unity-feedback gate, C0 turns its bottom plate to the
-* input, its top plate goes to VCML, and the feedback capacitor floats.
-.subckt bench_hold out x vcml vdd vss feedback=1
-xhold x out vdd vss vdd vss tgate wn=40 wp=70
-xc0 sum x bench_cap units=8
-xref sum vcml vdd vss vdd vss tgate wn=5 wp=1
-xfeedback top out bench_cap units={feedback}
-xopen top sum vss vdd vdd vss tgate wn=5 wp=1
-rfloat top vcml 1e9
-.ends
-
-* One side in AMP, with the sampler's own gates
-* C1 is moved from VCML into the summing node, and the feedback capacitor closes the loop.
-.subckt bench_amp out x vcml vdd vss feedback=1 step=0
-xc0 sum x bench_cap units=8
-xc1 top bottom bench_cap units=4
-xsign top sum vdd vss vdd vss tgate wn=5 wp=1
-xbottom bottom reference vdd vss vdd vss tgate wn=10 wp=1
-vstep reference vcml pwl(0 0 20n 0 21n {step})
-xfeedback plate out bench_cap units={feedback}
-xclose plate sum vdd vss vdd vss tgate wn=5 wp=1
-rsum sum vcml 1e9
-.ends
-
-* Settled charge of the CMFB capacitors
-* The SC CMFB has no DC path in an AC analysis. Each control node is pulled through 1 Gohm
-* to the voltage that the switched capacitors settle to, so the path is open at loop frequencies.
-.subckt bench_settle sense_p sense_n reference bias node
-bheld held 0 v=v(sense_p)/2+v(sense_n)/2-v(reference)+v(bias)
-rheld held node 1e9
-.ends
-
-* Op-amp with its comparator load and clock phase
-* CMCLK is high in HOLD, which adds the HOLD compensation, and low in AMP.
-.subckt bench_opamp inp inn outp outn vcm vcml vdd vss clock=0
-xdut inp inn outp outn bufp bufn vcm vcml clk clk_b vdd vss ota
-vclk clk vss {clock * vdd}
-vclk_b clk_b vss {(1 - clock) * vdd}
-vstrobe strobe vss 0
-xcomp bufp bufn strobe q qb vdd vss comparator
-.ends
+.include benches/opamp_loads.spice
 
 vdd vdd 0 {vdd}
 
@@ -73,16 +27,6 @@ rdb3 outn3 xb3 1e9
 xinth inp4 inn4 outp4 outn4 vcm4 vcml4 vdd 0 bench_opamp clock=1
 xfa4 outp4 xa4 vcml4 vdd 0 bench_hold feedback=4
 xfb4 outn4 xb4 vcml4 vdd 0 bench_hold feedback=4
-
-* Calibration AMP closed, for settling
-* A 88 mV step on C1 moves each output by about 0.18 V, the largest swing of frame B.
-xcals inp5 inn5 outp5 outn5 vcm5 vcml5 vdd 0 bench_opamp clock=0
-xfa5 outp5 inn5 vcml5 vdd 0 bench_amp feedback=1 step=44m
-xfb5 outn5 inp5 vcml5 vdd 0 bench_amp feedback=1 step=-44m
-* Its DC paths are 1000 times weaker than the others, so their current does not move C2c's charge
-* within the run.
-rda5 outp5 inn5 1e12
-rdb5 outn5 inp5 1e12
 
 * Differential probes at the op-amp inputs
 vpa1 inn1 xa1 dc 0 ac 1
@@ -121,41 +65,17 @@ xs3a xinta.xdut.v1p xinta.xdut.v1n xinta.xdut.vref1 xinta.xdut.vbp1 xinta.xdut.c
 xs3b outp3 outn3 vcm3 xinta.xdut.vbp2 xinta.xdut.cmc2s bench_settle
 xs4a xinth.xdut.v1p xinth.xdut.v1n xinth.xdut.vref1 xinth.xdut.vbp1 xinth.xdut.cmc1s bench_settle
 xs4b outp4 outn4 vcm4 xinth.xdut.vbp2 xinth.xdut.cmc2s bench_settle
-xs5a xcals.xdut.v1p xcals.xdut.v1n xcals.xdut.vref1 xcals.xdut.vbp1 xcals.xdut.cmc1s bench_settle
-xs5b outp5 outn5 vcm5 xcals.xdut.vbp2 xcals.xdut.cmc2s bench_settle
 
 * Start the operating point near the common mode
 .nodeset v(outp1)={vdd/2} v(outn1)={vdd/2} v(inp1)={vdd/2} v(inn1)={vdd/2} v(xa1)={vdd/2} v(xb1)={vdd/2}
 .nodeset v(outp2)={vdd/2} v(outn2)={vdd/2} v(inp2)={vdd/2} v(inn2)={vdd/2} v(xa2)={vdd/2} v(xb2)={vdd/2}
 .nodeset v(outp3)={vdd/2} v(outn3)={vdd/2} v(inp3)={vdd/2} v(inn3)={vdd/2} v(xa3)={vdd/2} v(xb3)={vdd/2}
 .nodeset v(outp4)={vdd/2} v(outn4)={vdd/2} v(inp4)={vdd/2} v(inn4)={vdd/2} v(xa4)={vdd/2} v(xb4)={vdd/2}
-.nodeset v(outp5)={vdd/2} v(outn5)={vdd/2} v(inp5)={vdd/2} v(inn5)={vdd/2}
 
 .control
 set num_threads=1
-
-* Settle the AMP step
-* The window closes 156.25 ns after the step, as AMP does in the channel.
-save v(outp5) v(outn5) v(xcals.bufp) v(xcals.bufn)
-tran 0.5n 1.2u 0 1n
-let out5 = v(outp5) - v(outn5)
-let buffer5 = v(xcals.bufp) - v(xcals.bufn)
-meas tran out_start find out5 at=19n
-meas tran out_window find out5 at=177.25n
-meas tran out_final find out5 at=1.15u
-meas tran buffer_start find buffer5 at=19n
-meas tran buffer_final find buffer5 at=1.15u
-meas tran buffer_high max v(xcals.bufp) from=1.1u to=1.2u
-* An overshoot counts as an error as much as a shortfall does.
-let amp_settle_pct = 100 * (1 - abs(out_window - out_final)/abs(out_final - out_start))
-let amp_step_mv = 1e3 * (out_final - out_start)
-let buffer_gain = (buffer_final - buffer_start)/(out_final - out_start)
-let buffer_high_v = buffer_high
-print amp_settle_pct
-print amp_step_mv
-print buffer_gain
-print buffer_high_v
-delete all
+* KLU factors the matrix in less time than the default solver.
+option klu
 
 * Inject voltages, then currents
 ac dec 20 100 3e9

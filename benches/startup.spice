@@ -29,8 +29,9 @@ xi2 phase_b cmclk clocksupply 0 bench_inverter
 xi3 cmclk cmclk_b clocksupply 0 bench_inverter
 .ends
 
-* CMCLK of the channel, high from s2 to mid-s3 of each 500 ns frame
-vclock clock 0 pulse(0 {vdd} 5n 0.2n 0.2n 93.55n 500n)
+* CMCLK of the op-amp in the channel, high from s2 of each 500 ns frame until HOLD's feedback
+* switches open, just after s3
+vclock clock 0 pulse(0 {vdd} 5n 0.2n 0.2n 62.8n 500n)
 
 * Run a: 1 us supply ramp from all nodes at zero
 vramp supply_a 0 pwl(0 0 1u {vdd})
@@ -45,6 +46,8 @@ xb supply_b clocksupply_b outp_b outn_b clock bench_hold
 
 .control
 set num_threads=1
+* KLU factors the matrix in less time than the default solver.
+option klu
 save v(outp_a) v(outn_a) v(xa.xdut.br) v(outp_b) v(outn_b) v(xb.xdut.br) i(vfull)
 tran 10n 20u
 

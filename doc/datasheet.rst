@@ -81,9 +81,11 @@ launches the wire driver and the delay line from one buffered net. The input swi
 track the coil until the selected tap's edge ends SMPL, which is the sampling instant.
 HOLD (mid-s1 to s2) stores the op-amp's offset on C0, AMP (mid-s3 to s5) moves the sample
 from C1 into C2, or into C2c during calibration, and the comparator is strobed at the
-start of s6 in the second frame of a calibration pair. CMCLK, high from s2 to mid-s3,
-clocks the op-amp's common-mode feedback and adds its HOLD compensation, so the noise that
-HOLD leaves on C0 is that of a slower loop.
+start of s6 in the second frame of a calibration pair. The op-amp's CMCLK, high from s2
+until HOLD's feedback switches open at the end of HOLD, clocks its common-mode feedback and adds
+its HOLD compensation, so the noise that HOLD leaves on C0 is that of a slower loop. The
+channel makes it from the logic's CMCLK (s2 to mid-s3) and the enable of those switches, so
+the compensation opens with them and stores the same HOLD level in every frame.
 
 The coil, the C1 plates and the summing nodes sit at VCML = VDD/4, which the op-amp's
 divider makes. There the NMOS sampling gates have about 0.8 V of overdrive even at 1.62 V

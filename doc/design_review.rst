@@ -157,7 +157,7 @@ offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
        VOUT pins from ports BUFP and BUFN. Their current sources run at 0.1 V of
        saturation, so the outputs reach about 1.2 V at ss_cold.
      - The phase-margin rows, the offset samples with the buffer inside, and
-       ``buffer_gain`` and ``buffer_high_v`` printed by opamp_ac.
+       ``buffer_gain`` and ``buffer_high_v`` printed by the settling bench.
    * - T2
      - Lower HOLD bandwidth alone leaves ff_hot over the noise limit.
      - high
@@ -169,8 +169,8 @@ offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
    * - T3
      - AMP lasts 156.25 ns and HOLD 93.75 ns, shorter than the budgets assumed.
      - medium
-     - opamp_ac steps the closed AMP loop by the largest step of frame B and prints the
-       settled fraction at the end of the window.
+     - The settling bench steps the closed AMP loop of one op-amp by the largest step of
+       frame B and prints the settled fraction at the end of the window.
      - The project's row amp_settling (at least 99.5 % at every point of the supply
        and temperature sweep).
    * - T4

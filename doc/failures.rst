@@ -129,6 +129,17 @@ Frame B's gain 8 % high
    nominal offset came out at -9.6 mV. CMCLK now rises at s2, once HOLD has settled the
    big step, and falls when AMP starts at mid-s3.
 
+HOLD compensation storing the output that C2c holds
+   With CMCLK falling at mid-s3, the HOLD compensation stayed on the outputs for 31 ns
+   after HOLD's feedback switches had opened, while C2c again held the frame's output. It
+   carried that output's charge into the next HOLD, so the two frames of a pair started
+   HOLD from different states. At ss_cold, with the search held at a difference of zero,
+   COMP's input moved by 0.29 mV for each mV of coil level, and the nominal offset was
+   -6.6 mV. The channel now gates the op-amp's CMCLK with HS, the enable of the
+   unity-feedback switches, so the compensation opens with them and stores the HOLD level
+   in every frame. The slope fell to 0.12 mV/mV and the nominal offset to -1.75 mV at
+   ss_cold (``runs/detector_offset.rst``).
+
 HOLD bandwidth held up by the zero resistor
    With 2.2 kohm in series with the Miller capacitors, gm1 times the resistor was near
    1, so the HOLD loop's gain stayed flat above the capacitors' corner and crossed over
@@ -187,6 +198,18 @@ First-stage CMFB divider
    first stage's sense capacitors, and at ss, 1.8 V and 0 C the CMFB loop's gain stayed
    under 1, so opamp_ac found no crossover. The sense and store capacitors are now
    100 fF.
+
+Whole CI over its 30 minutes
+   The whole CI took 54 minutes on 8 cores. The opamp_ac bench ran its AMP settling
+   transient on all five of its extracted op-amps, 248 s of CPU at each of its 27 points,
+   where one op-amp was needed. The extracted op-amp had 259 transistors, because each of
+   its 4 to 5 um fingers is a device of its own, and a run of the offset bench, 9.36 us of
+   nine frame pairs, took about 100 s of CPU with the default sparse solver. The settling
+   transient now has a deck of its own with one op-amp (16 s a point, 18 s for opamp_ac's
+   loops), the op-amp's largest devices are drawn with fingers of 8 to 10 um (186
+   transistors), the transient benches use KLU, and the offset search decides from the
+   second frame pair on, six times, in 7.36 us (about 55 s a sample). The planted delay-bias
+   fault is judged on the 10 mismatch samples at tt in place of 27 sweep points.
 
 Channel bench's samples against its step
    Raising the channel bench's largest step from 0.5 to 2.5 ns moved the samples by up

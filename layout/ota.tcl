@@ -27,9 +27,9 @@ set sizes {
     MBN2   nfet_01v8      2    2    1
     MBN3   nfet_01v8      2    2    1
     MBN4   nfet_01v8      2    2    1
-    M1     nfet_01v8_lvt  64   0.5  16
-    M2     nfet_01v8_lvt  64   0.5  16
-    MT     nfet_01v8      110  2    22
+    M1     nfet_01v8_lvt  64   0.5  8
+    M2     nfet_01v8_lvt  64   0.5  8
+    MT     nfet_01v8      110  2    11
     MP3    pfet_01v8      5    1    1
     MP4    pfet_01v8      5    1    1
     MP3C   pfet_01v8      10   1    2
@@ -40,22 +40,22 @@ set sizes {
     MN8    nfet_01v8      8    0.5  2
     MN9    nfet_01v8      4    2    2
     MN10   nfet_01v8      4    2    2
-    MN12   nfet_01v8      48   0.3  12
-    MN13   nfet_01v8      48   0.3  12
-    MT2    nfet_01v8      100  1    20
+    MN12   nfet_01v8      48   0.3  6
+    MN13   nfet_01v8      48   0.3  6
+    MT2    nfet_01v8      100  1    10
     MP14   pfet_01v8      52   0.5  13
     MP15   pfet_01v8      52   0.5  13
-    MP14C  pfet_01v8      40   0.5  10
-    MP15C  pfet_01v8      40   0.5  10
+    MP14C  pfet_01v8      40   0.5  5
+    MP15C  pfet_01v8      40   0.5  5
     MXP    nfet_01v8      4    0.15 1
     MXN    nfet_01v8      4    0.15 1
     MXPP   pfet_01v8      4    0.15 1
     MXNP   pfet_01v8      4    0.15 1
-    MBB    pfet_01v8      20   1    4
-    MBSP   pfet_01v8      40   1    8
-    MBSN   pfet_01v8      40   1    8
-    MFP    pfet_01v8_lvt  20   0.5  4
-    MFN    pfet_01v8_lvt  20   0.5  4
+    MBB    pfet_01v8      20   1    2
+    MBSP   pfet_01v8      40   1    4
+    MBSN   pfet_01v8      40   1    4
+    MFP    pfet_01v8_lvt  20   0.5  2
+    MFN    pfet_01v8_lvt  20   0.5  2
     MK1P   pfet_01v8      4    0.15 1
     MK1N   nfet_01v8      2    0.15 1
     MK2P   pfet_01v8      1    0.15 1
@@ -230,17 +230,21 @@ proc rect {layer x1 y1 x2 y2} {
     box $xa $ya $xb $yb
     paint $layer
 }
+# Vias are centred on the 5 nm grid, so both enclosures round alike
 proc via1 {x y} {
+    set x [grid $x]; set y [grid $y]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 proc via2 {x y} {
+    set x [grid $x]; set y [grid $y]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 proc via3 {x y} {
+    set x [grid $x]; set y [grid $y]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
     rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
@@ -515,19 +519,23 @@ proc describe {name direction mirror} {
 }
 
 # Describe the input pair
-# M1 and M2 share one diffusion of 34 fingers of 4 um. The end fingers are dummies on TAIL.
-# The 16 drain strips run A B B A A B B A ..., so both centroids sit in the middle.
+# M1 and M2 share one diffusion of 18 fingers of 8 um. The end fingers are dummies on TAIL.
+# The 8 drain strips run A B B A A B B A, so both centroids sit in the middle.
+set pair_w 8.0
+set pair_pattern {A B B A A B B A}
+set pair_fingers [expr {2 * [llength $pair_pattern] + 2}]
 proc describe_pair {} {
-    global device_size
-    set call [list sky130::sky130_fd_pr__nfet_01v8_lvt PAIR w 4 l 0.5 nf 34 guard 0 topc 1 botc 1]
+    global device_size pair_w pair_fingers
+    set nf $pair_fingers
+    set call [list sky130::sky130_fd_pr__nfet_01v8_lvt PAIR w $pair_w l 0.5 nf $nf guard 0 topc 1 botc 1]
     set shape [measure PAIR $call]
     lassign [dict get $shape outline] ox1 oy1 ox2 oy2
     lassign [dict get $shape ndc] cx1 cy1 cx2 cy2
     lassign [dict get $shape poly] px1 py1 px2 py2
-    set w 4.0
-    set pitch [expr {($cx2 - $cx1 - 0.17) / 34.0}]
+    set w $pair_w
+    set pitch [expr {($cx2 - $cx1 - 0.17) / double($nf)}]
     set strips {}
-    for {set k 0} {$k <= 34} {incr k} {
+    for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$cx1 + 0.085 + $k * $pitch}]
     }
     set front [expr {$cy2 + 0.06}]
@@ -536,7 +544,7 @@ proc describe_pair {} {
     set d [dict create name PAIR call $call mirror 0 left $ox1 right $ox2 height [expr {$oy2 - $oy1}] \
         direction up kind pair rail n strips $strips pitch $pitch w $w pad_u $pad_u \
         anchor $front depth [expr {$w + 1.75}] reach 2.1]
-    set offset [expr {6 * $pitch}]
+    set offset [expr {4 * $pitch}]
     dict set d pins [list \
         [list TAIL $centre [expr {-$w / 2.0}] m2] \
         [list FP [expr {$centre - $offset}] [expr {-$w + 0.8}] m2] \
@@ -1042,7 +1050,9 @@ proc wire_pair {d front rail_u} {
     set w [dict get $d w]
     set pad_u [dict get $d pad_u]
     set pitch [dict get $d pitch]
-    set pattern {A B B A A B B A A B B A A B B A}
+    set pattern $::pair_pattern
+    set nf $::pair_fingers
+    set drains [llength $pattern]
 
     # Bars: FP near the INP side, TAIL in the middle, FN near the INN side
     set y_fp [expr {$front - $w + 0.8}]
@@ -1051,8 +1061,8 @@ proc wire_pair {d front rail_u} {
     set left [expr {$x0 + [lindex $strips 0] - 0.13}]
     set right [expr {$x0 + [lindex $strips end] + 0.13}]
     foreach yb [list $y_fp $y_tail $y_fn] {hline metal2 $left $right $yb 0.32}
-    for {set k 1} {$k <= 33} {incr k 2} {via1 [expr {$x0 + [lindex $strips $k]}] $y_tail}
-    for {set j 1} {$j <= 16} {incr j} {
+    for {set k 1} {$k < $nf} {incr k 2} {via1 [expr {$x0 + [lindex $strips $k]}] $y_tail}
+    for {set j 1} {$j <= $drains} {incr j} {
         set xs [expr {$x0 + [lindex $strips [expr {2 * $j}]]}]
         if {[lindex $pattern [expr {$j - 1}]] eq "A"} {via1 $xs $y_fp} else {via1 $xs $y_fn}
     }
@@ -1063,10 +1073,10 @@ proc wire_pair {d front rail_u} {
     set y_inn [expr {$y_top_pad + 0.65}]
     set y_inp [expr {$y_bottom_pad - 0.65}]
     set bus_left [expr {$x0 + [lindex $strips 1] + $pitch / 2.0 - 0.23}]
-    set bus_right [expr {$x0 + [lindex $strips 33] - $pitch / 2.0 + 0.23}]
+    set bus_right [expr {$x0 + [lindex $strips [expr {$nf - 1}]] - $pitch / 2.0 + 0.23}]
     hline metal1 $bus_left $bus_right $y_inp 0.26
     hline metal1 $bus_left $bus_right $y_inn 0.26
-    for {set f 1} {$f <= 32} {incr f} {
+    for {set f 1} {$f <= $nf - 2} {incr f} {
         set j [expr {($f + 1) / 2}]
         set xp [expr {$x0 + [lindex $strips $f] + $pitch / 2.0}]
         if {[lindex $pattern [expr {$j - 1}]] eq "A"} {
@@ -1078,7 +1088,7 @@ proc wire_pair {d front rail_u} {
     set ::pair_bus [list [expr {($bus_left + $bus_right) / 2.0}] $y_inp $y_inn]
 
     # Tie each dummy's gate and outer strip to its TAIL strip
-    foreach {outer inner} {0 1 34 33} {
+    foreach {outer inner} [list 0 1 $nf [expr {$nf - 1}]] {
         set xo [expr {$x0 + [lindex $strips $outer]}]
         set xi [expr {$x0 + [lindex $strips $inner]}]
         set xp [expr {($xo + $xi) / 2.0}]

@@ -3,8 +3,11 @@ Corner crossings
 
 The blocks' shortest benches were run once outside CI at the crossings that the
 specification's ranges allow, with ``make crossings`` (``signoff run crossings/crossings.toml``),
-on the design of the commit that decoupled the op-amp's bias lines. The op-amp, comparator and
-capacitor bank were simulated from their extracted layouts.
+on the design of the commit that gates the op-amp's CMCLK with HOLD's switch enable. The
+op-amp, comparator and capacitor bank were simulated from their extracted layouts. In that run
+the settling bench's transient at ss_cold_high_supply made no progress with KLU (about 40
+Newton iterations a time point) and was stopped; the deck now uses the default solver, and
+its row comes from ``signoff sim crossings/crossings.toml settling`` at all four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -52,46 +55,46 @@ capacitor bank were simulated from their extracted layouts.
      - met
    * - phase_margin_calibration
      - at least 55 deg
-     - 58.8 deg
+     - 64.7 deg
      - ss_low_passives
-     - 58.8 to 107.4 deg
+     - 64.7 to 111.5 deg
      - met
    * - phase_margin_integrator
      - at least 55 deg
-     - 58.8 deg
+     - 64.7 deg
      - ss_low_passives
-     - 58.8 to 107.5 deg
+     - 64.7 to 111.5 deg
      - met
    * - phase_margin_common_mode
      - at least 55 deg
-     - 98.8 deg
+     - 94.7 deg
      - ss_low_passives
-     - 98.8 to 143.8 deg
+     - 94.7 to 143.8 deg
      - met
    * - amp_settling
      - at least 99.5 %
-     - 99.94 %
-     - ss_cold_high_supply
-     - 99.94 to 100 %
+     - 99.95 %
+     - ff_high_passives
+     - 99.95 to 100 %
      - met
    * - bias_startup
      - at most 10 us
-     - 5.6 us
+     - 7.1 us
      - ss_low_passives
-     - 4.1 to 5.6 us
+     - 3.6 to 7.1 us
      - met
    * - detector_noise
      - at most 300 uVrms
-     - 295 uVrms
+     - 292 uVrms
      - ff_hot_low_supply
-     - 231 to 295 uVrms
+     - 228 to 292 uVrms
      - met
    * - detector_offset_nominal (without mismatch)
      - -3 to 3 mV
-     - -4.38 mV
-     - ss_cold_high_supply
-     - -4.38 to 0.13 mV (-2.37 mV at ff_high_passives)
-     - missed
+     - 1.25 mV
+     - ss_low_passives
+     - -0.75 to 1.25 mV
+     - met
    * - decision_time
      - at most 10 ns
      - 3.21 ns
@@ -105,9 +108,9 @@ capacitor bank were simulated from their extracted layouts.
      - 3.986 to 3.989
      - met
 
-The detector's offset without mismatch is 0.13 mV at 1.62 V and at the CI corners, but
--2.4 and -4.4 mV at 1.98 V with high passives. Its cause has not been found yet, and the
-case stands in ``signoff/pending`` as ``offset_high_supply``. An earlier run of the same
-configuration, before the op-amp's bias lines were decoupled, missed bias_startup at every
-crossing for the reason given under "Bias kicked by the op-amp's clock wiring" in
-``doc/failures.rst``.
+Every row is met at every crossing. The nominal offset was -4.4 mV at ss_cold_high_supply
+and -2.4 mV at ff_high_passives in the run before the HOLD compensation was gated; the
+cause is given under "HOLD compensation storing the output that C2c holds" in
+``doc/failures.rst``. An earlier run, before the op-amp's bias lines were decoupled, missed
+bias_startup at every crossing for the reason given under "Bias kicked by the op-amp's clock
+wiring" there.

@@ -2,9 +2,9 @@ Detector offset
 ===============
 
 The detector_offset row (sigma of 30 fixed-seed samples at most 3 mV) was met by the
-first landing on the schematic and is missed now at ss_cold on the extracted detector.
-The figures are those of ``bash .ci/run`` on a fresh clone (``signoff run
-signoff/mi_channel.toml``, offset bench).
+first landing on the schematic, and was missed at ss_cold on the extracted detector in
+``bash .ci/run`` on a fresh clone of the commit that decoupled the op-amp's bias lines
+(``signoff run signoff/mi_channel.toml``, offset bench). Those figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,80 @@ corner.
 The row is met at every corner. Without mismatch the offset is -2.6 mV at tt
 (``--samples 0``), so the detector has a systematic offset that the earlier search hid. Its
 cause is not found yet, and it stands in ``signoff/pending`` as ``offset_systematic``.
+
+Attempt 2: the frames of a pair, and a shorter search
+-----------------------------------------------------
+
+What was read. With the search held at a difference of zero (a copy of the deck that
+``signoff sim signoff/mi_channel.toml offset --corner ss_cold --samples 0`` wrote, with
+``s_first = 0``, run by ngspice alone), COMP's input at the strobe of each frame B was
++25 mV with both frames at 100 mV of coil level, +13.3 mV at 50 mV and -4.3 mV at 0 mV.
+The offset grows with the level, so the two frames of a pair are not amplified alike: 0.29
+mV at COMP for each mV of level, about 7.7 % of the signal referred to the coil. CMCLK fell
+at mid-s3, 31 ns after HOLD's feedback switches had opened and C2c had returned, so the
+HOLD compensation stored the output that C2c held and carried it into the next HOLD. The
+same copy with CMCLK falling at s3 gave -6.0 and +4.3 mV at 0 and 100 mV (0.10 mV/mV), which
+confirmed the cause.
+
+What changed.
+
+- The channel gates the op-amp's CMCLK with HS, the enable of HOLD's unity-feedback
+  switches, through a NAND and an inverter, so the compensation opens with the switches,
+  after the sampling instant of HOLD's noise and before C2c returns. The offset bench
+  drives the op-amp the same way. The slope is 0.12 mV/mV at ss_cold (COMP at -6.2 and
+  +5.6 mV for 0 and 100 mV).
+- The op-amp is drawn with fingers of 8 to 10 um in its largest devices (259 extracted
+  transistors become 186), which cuts every bench's run time.
+- The bench's search takes its first decision in the second whole frame pair: with the
+  search held, COMP's input there lay within 0.3 mV of its later value at all three
+  corners. Six decisions from 8 mV leave the threshold within 0.25 mV, and the result is
+  read from the master hold. The holds switch on edges that the phases already have. A
+  sample takes 7.36 us of simulated time in place of 9.36 us.
+
+Nominal offsets (``--samples 0``) after the change, against before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - -1.75 mV
+     - +0.75 mV
+   * - ss_cold
+     - -6.6 mV
+     - -1.75 mV
+   * - ff_hot
+     - +0.125 mV
+     - +0.75 mV
+
+The "before" column is the bench of attempt 1 on the op-amp of fingers 8 to 10 um, except
+at tt, which is the new bench before the gating.
+
+Sigma of 30 samples, ``signoff sim signoff/mi_channel.toml offset --corner C`` after the
+change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma
+     - Samples
+   * - tt
+     - 1.47 mV
+     - -1.75 to +4.75 mV
+   * - ss_cold
+     - 1.52 mV
+     - -4.75 to +1.75 mV
+   * - ff_hot
+     - 1.63 mV
+     - -1.75 to +5.25 mV
+
+The row is met at every corner. The spread grew against runs of the shortened search
+before the gating (1.02, 1.21 and 1.18 mV at tt, ss_cold and ff_hot), while the means moved
+toward zero.
+The remaining slope of 0.12 mV/mV at ss_cold is not explained yet; a residue of HOLD's
+settling from frame A's output would give it, and the offset_systematic row stays in
+``signoff/pending`` with these figures.
+
