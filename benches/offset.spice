@@ -75,8 +75,8 @@ rdc_i2n xsampler.i2n vcml 1e9
 
 * Successive approximation
 * COMP is read early in s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
-* step halves with each decision. Six decisions from 8 mV cover +-15.75 mV and leave the
-* threshold within 0.25 mV of the result. Master and slave holds keep the update free of a loop. Both
+* step halves with each decision. Five decisions from 8 mV cover +-15.5 mV and leave the
+* threshold within 0.5 mV of the result, which adds under 0.3 mV rms to each sample. Master and slave holds keep the update free of a loop. Both
 * holds switch on edges that the phases already have (the coil envelope's rise and HOLD's), so
 * they add few time points.
 * The first decision is taken in the second whole frame pair, because the decision of the first
@@ -105,9 +105,11 @@ set num_threads=1
 * KLU factors the matrix in less time; a trial run found the same threshold to 1 uV.
 option klu
 * The last decision is in the master hold until the slave copies it in the next HOLD.
+* Steps of up to 10 ns between the phases' edges found the same thresholds as 5 ns steps at
+* tt, ss_cold and ff_hot, in 8 to 11 % less time.
 save v(master)
-tran 5n 7.36u
-meas tran final_diff find v(master) at=7.35u
+tran 5n 6.36u 0 10n
+meas tran final_diff find v(master) at=6.35u
 let offset_mv = final_diff * 1000
 print offset_mv
 .endc

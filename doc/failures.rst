@@ -207,9 +207,10 @@ Whole CI over its 30 minutes
    nine frame pairs, took about 100 s of CPU with the default sparse solver. The settling
    transient now has a deck of its own with one op-amp (16 s a point, 18 s for opamp_ac's
    loops), the op-amp's largest devices are drawn with fingers of 8 to 10 um (186
-   transistors), the transient benches use KLU, and the offset search decides from the
-   second frame pair on, six times, in 7.36 us (about 55 s a sample). The planted delay-bias
-   fault is judged on the 10 mismatch samples at tt in place of 27 sweep points.
+   transistors), the offset, startup and opamp_ac benches use KLU, and the offset search
+   decides from the second frame pair on, five times, in 6.36 us with steps of up to 10 ns
+   (about 50 s a sample). The planted delay-bias fault is judged on the 10 mismatch samples
+   at tt in place of 27 sweep points.
 
 Channel bench's samples against its step
    Raising the channel bench's largest step from 0.5 to 2.5 ns moved the samples by up

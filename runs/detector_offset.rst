@@ -88,9 +88,15 @@ What changed.
   transistors become 186), which cuts every bench's run time.
 - The bench's search takes its first decision in the second whole frame pair: with the
   search held, COMP's input there lay within 0.3 mV of its later value at all three
-  corners. Six decisions from 8 mV leave the threshold within 0.25 mV, and the result is
+  corners. Six decisions from 8 mV left the threshold within 0.25 mV, and the result is
   read from the master hold. The holds switch on edges that the phases already have. A
-  sample takes 7.36 us of simulated time in place of 9.36 us.
+  sample took 7.36 us of simulated time in place of 9.36 us. The figures below are of this
+  bench.
+- For the whole CI's 30 minutes the search was then cut to five decisions (within 0.5 mV,
+  which adds under 0.3 mV rms to each sample) in 6.36 us, with steps of up to 10 ns between
+  the phases' edges. The 10 ns steps gave the same nominal thresholds as 5 ns steps at all
+  three corners. The sigma of this last bench comes from the whole CI run
+  (``runs/cpu_time.rst``).
 
 Nominal offsets (``--samples 0``) after the change, against before it:
 
