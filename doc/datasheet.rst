@@ -7,8 +7,9 @@ connect the head's wire to WIRE and its coil to COIL_P and COIL_N, supply a 16 M
 clock and a 10 uA bias current, and release RST_N. After a wait of 24 frames (12 us)
 the search runs, and CAL_DONE rises with the chosen tap on TAP[3:0].
 
-Every figure here but the offset row comes from one ``signoff run signoff/mi_channel.toml``,
-made by ``make test`` in ``bash .ci/run`` on a fresh clone of commit 75f8905, with the op-amp, comparator and capacitor bank simulated from their
+Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by ``make
+test`` in ``bash .ci/run`` on a fresh clone of commit 5027282, with the op-amp, comparator
+and capacitor bank simulated from their
 extracted layouts and every other block from its schematic with junction areas and
 estimated wire loads. The noise figure is an estimate from ``.noise``. A figure marked
 *model* would come from the Python model, which is not built yet.
@@ -113,7 +114,7 @@ Performance
      - ff_hot
    * - Calibrated tap from the coil voltage's peak
      - at most 1 tap
-     - 0.16
+     - 0.15
      - 0.15
      - 0.06
    * - Calibrated tap from the sweep's peak
@@ -128,9 +129,9 @@ Performance
      - 0.054
    * - Tap 0 ahead of the coil voltage's peak
      - at least 1 tap
-     - 2.14
+     - 2.13
      - 1.83
-     - 2.03
+     - 2.02
    * - Tap step over 1.62 to 1.98 V and 0 to 70 C
      - 1.0 to 2.0 ns
      - 1.29 to 1.50
@@ -138,41 +139,40 @@ Performance
      - 1.28 to 1.52
    * - Op-amp phase margin, worst loop
      - at least 55 deg
-     - 64.2
-     - 61.9
-     - 68.6
+     - 70.6
+     - 67.2
+     - 75.6
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 99.7
-     - 100.7
-     - 100.4
+     - 97.7
+     - 96.4
+     - 98.9
    * - AMP settling at the end of the window
      - at least 99.5 %
      - 99.99
-     - 99.88
+     - 99.91
      - 100.00
    * - Bias start-up
      - at most 10 us
      - 4.1
-     - 6.6
-     - 3.6
+     - 8.1
+     - 3.1
    * - Detector offset, sigma of 30 samples
      - at most 3 mV
-     - 1.75
-     - 1.89
-     - 1.60
+     - 1.48
+     - 1.57
+     - 1.67
    * - Detector noise, estimate from ``.noise``
      - at most 300 uVrms
-     - 259
-     - 243
-     - 292
+     - 256
+     - 237
+     - 290
 
 The channel bench gives the first four rows, the taps bench the step, the opamp_ac
-bench the margins and the settling, the startup bench the start-up time (the worse of a
-1 us supply ramp and a start from the bias's zero-current state, sampled once a frame),
-and the offset and noise benches the detector rows. The offset row comes from a later run
-of the offset bench alone, ``signoff sim signoff/mi_channel.toml offset --corner C --samples
-30``, after its search was given two warm-up frame pairs.
+bench the margins, the settling bench the AMP settling, the startup bench the start-up time
+(the worse of a 1 us supply ramp and a start from the bias's zero-current state, sampled
+once a frame), and the offset and noise benches the detector rows. The offset bench finds
+each sample's threshold within 0.5 mV by five decisions of a successive approximation.
 
 Tap sweep
 ---------
@@ -197,8 +197,8 @@ deck and Magic's full rules and an LVS match.
      - Size
      - Own row, tt / ss_cold / ff_hot
    * - ota
-     - 262 x 288 um
-     - HOLD phase margin 91.9 / 61.9 / 110.4 deg
+     - 260 x 305 um
+     - HOLD phase margin 98.5 / 68.1 / 111.5 deg
    * - comparator
      - 16.7 x 15.4 um
      - decision time at 1 mV 2.27 / 3.22 / 1.84 ns
@@ -222,19 +222,20 @@ VSS shields between summing-node and output wires.
 Power
 -----
 
-At tt the channel draws 1.23 mW from VDD and VDD_DRV once the wire's own dissipation is
+At tt the channel draws 1.26 mW from VDD and VDD_DRV once the wire's own dissipation is
 taken off, averaged over whole frames after calibration in the channel bench. The budget's
-40 uW for the logic is added to that, which gives the judged 1.27 mW against 1.5 mW. The
-op-amp with its bias, CMFB and buffer takes 419 uA at tt in the startup bench. The wire
+40 uW for the logic is added to that, which gives the judged 1.30 mW against 1.5 mW. The
+op-amp with its bias, CMFB and buffer takes 439 uA at tt in the startup bench. The wire
 driver's last stage is sized for a pull-up resistance near 1 ohm, because its conduction
 loss during the 62.5 ns pulse counts in this figure and the wire's does not.
 
 Limitations
 -----------
 
-The detector's offset without mismatch is -2.6 mV at tt, and the corner crossings read
--4.4 mV at 1.98 V with high passives. The following are not built yet and
-are listed in ``signoff/pending``: the Python model
-and its rows, the logic's self-checking bench and reset test, its OpenROAD flow, the flag
-for a head that gives no ring, and the planted faults of the logic and the model. Until
-the flow reports the logic's power, the supply power adds the budget's 40 uW for it.
+Without mismatch the detector's offset was +0.75, -1.75 and +0.75 mV at tt, ss_cold and
+ff_hot in runs of the offset bench with six decisions, and the two frames of a pair still
+differ in gain by about 3 % at ss_cold. The following are not built yet and are listed in
+``signoff/pending``: the Python model and its rows, the logic's self-checking bench and
+reset test, its OpenROAD flow, the flag for a head that gives no ring, and the planted faults
+of the logic and the model. Until the flow reports the logic's power, the supply power adds
+the budget's 40 uW for it.

@@ -5,8 +5,8 @@ The plan was reviewed twice before design work, by reading and by arithmetic, an
 finding below gives the case that failed, its severity, the fix and the test or run
 that covers it now. Rows R1 to R10 come from the first review, rows S1 to S3 from the
 second, and rows D1 to D5 and T1 to T4 from the review of the first landing and of the
-plan for the corners and the drawn detector. The channel, taps, opamp_ac, startup,
-offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
+plan for the corners and the drawn detector. The channel, taps, opamp_ac, settling,
+startup, offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
 
 .. list-table::
    :header-rows: 1

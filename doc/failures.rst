@@ -205,7 +205,7 @@ Whole CI over its 30 minutes
    where one op-amp was needed. The extracted op-amp had 259 transistors, because each of
    its 4 to 5 um fingers is a device of its own, and a run of the offset bench, 9.36 us of
    nine frame pairs, took about 100 s of CPU with the default sparse solver. The settling
-   transient now has a deck of its own with one op-amp (16 s a point, 18 s for opamp_ac's
+   transient now has a deck of its own with one op-amp (about 9 s a point, 18 s for opamp_ac's
    loops), the op-amp's largest devices are drawn with fingers of 8 to 10 um (186
    transistors), the offset, startup and opamp_ac benches use KLU, and the offset search
    decides from the second frame pair on, five times, in 6.36 us with steps of up to 10 ns

@@ -95,8 +95,9 @@ What changed.
 - For the whole CI's 30 minutes the search was then cut to five decisions (within 0.5 mV,
   which adds under 0.3 mV rms to each sample) in 6.36 us, with steps of up to 10 ns between
   the phases' edges. The 10 ns steps gave the same nominal thresholds as 5 ns steps at all
-  three corners. The sigma of this last bench comes from the whole CI run
-  (``runs/cpu_time.rst``).
+  three corners. In the whole CI run of commit 5027282 (``runs/cpu_time.rst``) this last
+  bench gave a sigma of 1.48, 1.57 and 1.67 mV at tt, ss_cold and ff_hot, with samples from
+  -1.5 to +4.5, -4.5 to +1.5 and -1.5 to +5.5 mV.
 
 Nominal offsets (``--samples 0``) after the change, against before it:
 

@@ -20,33 +20,33 @@ The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns
 
 ## Results
 
-All figures but the offset row come from one run of `make test` on a fresh clone of commit 75f8905 (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
+Every figure here comes from one run of `make test` on a fresh clone of commit 5027282 (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
 
 | Specification row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.16 | 0.15 | 0.06 | channel | met |
+| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.15 | 0.15 | 0.06 | channel | met |
 | Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 0 | 0 | channel | met |
 | Sampled amplitude's lag behind the coil voltage (`sample_lag_ns`, the project's own row) | at most 0.3 ns | 0.065 | 0.087 | 0.054 | channel | met |
-| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.14 | 1.83 | 2.03 | channel | met |
-| Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.27 | | | channel | met |
+| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.13 | 1.83 | 2.02 | channel | met |
+| Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.30 | | | channel | met |
 | Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.29 to 1.50 | 1.34 to 1.50 | 1.28 to 1.52 | taps | met |
 | Tap step, 10 fixed-seed mismatch samples (the project's own row) | 1.0 to 2.0 ns | 1.22 to 1.63 | | | taps | met |
-| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 64.2 | 61.9 | 68.6 | opamp_ac | met |
-| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 64.2 | 61.9 | 68.6 | opamp_ac | met |
-| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 99.7 | 100.7 | 100.4 | opamp_ac | met |
-| AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.88 | 100.00 | opamp_ac | met |
-| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 6.6 | 3.6 | startup | met |
-| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.75 | 1.89 | 1.60 | offset | met, from `signoff sim signoff/mi_channel.toml offset --corner C --samples 30` after the bench change below |
-| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 259 | 243 | 292 | noise | met |
+| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | met |
+| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | met |
+| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 97.7 | 96.4 | 98.9 | opamp_ac | met |
+| AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.91 | 100.00 | settling | met |
+| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 8.1 | 3.1 | startup | met |
+| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.48 | 1.57 | 1.67 | offset | met |
+| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 256 | 237 | 290 | noise | met |
 | Model against transistors | 5 %, 1 tap | | | | channel | the model is not built yet |
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2. The offset row comes from a later run of the offset bench alone. In the full run it read 2.55, 3.42 and 1.60 mV, because a wrong first decision of the bench's search hid negative thresholds at 0.125 mV. The bench now decides after two warm-up frame pairs (`runs/detector_offset.rst`). The detector's offset without mismatch is -2.6 mV at tt, which `signoff/pending` lists.
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2. The offset bench finds each sample's threshold by five decisions of a successive approximation, within 0.5 mV. Without mismatch the detector's offset was +0.75, -1.75 and +0.75 mV at tt, ss_cold and ff_hot in runs of the bench with six decisions (`runs/detector_offset.rst`); before the HOLD compensation was made to open with HOLD's switches it was -6.6 mV at ss_cold. The rest of that systematic offset, a gain difference between the two frames of a pair, stands in `signoff/pending`.
 
 The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
 
 | Cell | Size | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota | 262 x 288 um | Phase margin in HOLD at unity feedback, at least 55 deg | 91.9 | 61.9 | 110.4 |
+| ota | 260 x 305 um | Phase margin in HOLD at unity feedback, at least 55 deg | 98.5 | 68.1 | 111.5 |
 | comparator | 16.7 x 15.4 um | Decision time at 1 mV, at most 10 ns | 2.27 | 3.22 | 1.84 |
 | cap_bank | 159 x 220 um | Calibration gain C1/C2c as the summing node sees it, 3.96 to 4.04 | 3.987 | 3.989 | 3.986 |
 
@@ -69,7 +69,7 @@ Two commands cover the work:
 
 `.ci/run` installs the packages that these need and runs `make test`.
 
-Two more targets are for designers: `make layout` draws the detector's cells into `build/layout/`, and `make crossings` runs the blocks' shortest benches at the corner crossings (about 10 minutes, outside CI).
+Two more targets are for designers: `make layout` draws the detector's cells into `build/layout/`, and `make crossings` runs the blocks' shortest benches at the corner crossings (about 15 minutes, outside CI).
 
 The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, and `signoff`. `signoff` is the sign-off tool that judges every bench against the specification's limits in `signoff/mi_channel.limits.toml`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` alone means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
