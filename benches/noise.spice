@@ -44,7 +44,9 @@ xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector, with a probe in series with each op-amp input
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n hs vcml vdd 0 sampler
+* The op-amp keeps the bench's own clock for each phase; the sampler's gated copy is unused.
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n cmclk ock ock_b vcml vdd 0
++ sampler
 vprobe_p in_p sum_p dc 0 ac 0
 vprobe_n in_n sum_n dc 0 ac 0
 xota in_p in_n out_p out_n buf_p buf_n vcm vcml cmclk cmclk_b vdd 0 ota

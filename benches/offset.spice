@@ -20,16 +20,13 @@ vcmc cmc_s 0 pulse {vdd} 0 68.75n 0.5n 0.5n 405.75n 500n
 vce ce_s 0 {vdd}
 
 * Buffer the phases as the channel does
-* The op-amp's clock ends when HS has opened HOLD's unity-feedback switches, as in the channel.
 xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vdd vdd rst2 sky130_fd_sc_hd__buf_2
 xbamp amp_s 0 0 vdd vdd amp sky130_fd_sc_hd__buf_2
 xbpol pol_s 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
 xbstb stb_s 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
-xbcmc cmc_s 0 0 vdd vdd cmclk_in sky130_fd_sc_hd__buf_2
-xgcmc cmclk_in hs 0 0 vdd vdd cmclk_b sky130_fd_sc_hd__nand2_2
-xicmc cmclk_b 0 0 vdd vdd cmclk sky130_fd_sc_hd__inv_2
+xbcmc cmc_s 0 0 vdd vdd cmclk sky130_fd_sc_hd__buf_2
 xbsmp smp_s 0 0 vdd vdd smpl sky130_fd_sc_hd__buf_4
 xismp smpl 0 0 vdd vdd smpl_b sky130_fd_sc_hd__inv_2
 
@@ -45,8 +42,10 @@ xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n hs vcml vdd 0 sampler
-xota sum_p sum_n out_p out_n buf_p buf_n vcm vcml cmclk cmclk_b vdd 0 ota
+* The sampler ends the op-amp's clock with its HOLD switches, as in the channel.
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n cmclk ock ock_b vcml vdd 0
++ sampler
+xota sum_p sum_n out_p out_n buf_p buf_n vcm vcml ock ock_b vdd 0 ota
 xcomp buf_p buf_n strobe comp comp_b vdd 0 comparator
 xload comp 0 0 vdd vdd comp_l sky130_fd_sc_hd__buf_1
 
@@ -76,9 +75,9 @@ rdc_i2n xsampler.i2n vcml 1e9
 * Successive approximation
 * COMP is read early in s7 of frame B. A 1 lowers the next frame B step, a 0 raises it, and the
 * step halves with each decision. Five decisions from 8 mV cover +-15.5 mV and leave the
-* threshold within 0.5 mV of the result, which adds under 0.3 mV rms to each sample. Master and slave holds keep the update free of a loop. Both
-* holds switch on edges that the phases already have (the coil envelope's rise and HOLD's), so
-* they add few time points.
+* threshold within 0.5 mV of the result, which adds under 0.3 mV rms to each sample. Master and
+* slave holds keep the update free of a loop. Both holds switch on edges that the phases already
+* have (the coil envelope's rise and HOLD's), so they add few time points.
 * The first decision is taken in the second whole frame pair, because the decision of the first
 * pair after the operating point can be wrong, and a wrong first decision hides a negative
 * threshold. With the search held, COMP's input in the second pair lies within 0.3 mV of its

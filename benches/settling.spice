@@ -12,7 +12,8 @@ xfb outn inp vcml vdd 0 bench_amp feedback=1 step=-44m
 * DC paths from each output to the opposite input
 * They hold 1 Gohm for the operating point, as in opamp_ac, and 1 Tohm from 5 ns on, so their
 * current does not move C2c's charge within the run. No current flows in them at the operating
-* point, so the change itself moves nothing.
+* point, so the change itself moves nothing. Plain 1 Tohm resistors reached the operating point
+* only by true gmin or source stepping at 18 of the 27 supply and temperature points.
 bda outp inn i = (v(outp) - v(inn)) * (1e-9 - (1e-9 - 1e-12) * u(time - 5n))
 bdb outn inp i = (v(outn) - v(inp)) * (1e-9 - (1e-9 - 1e-12) * u(time - 5n))
 

@@ -85,7 +85,7 @@ from C1 into C2, or into C2c during calibration, and the comparator is strobed a
 start of s6 in the second frame of a calibration pair. The op-amp's CMCLK, high from s2
 until HOLD's feedback switches open at the end of HOLD, clocks its common-mode feedback and adds
 its HOLD compensation, so the noise that HOLD leaves on C0 is that of a slower loop. The
-channel makes it from the logic's CMCLK (s2 to mid-s3) and the enable of those switches, so
+sampler makes it from the logic's CMCLK (s2 to mid-s3) and the enable of those switches, so
 the compensation opens with them and stores the same HOLD level in every frame.
 
 The coil, the C1 plates and the summing nodes sit at VCML = VDD/4, which the op-amp's

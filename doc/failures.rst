@@ -135,7 +135,7 @@ HOLD compensation storing the output that C2c holds
    carried that output's charge into the next HOLD, so the two frames of a pair started
    HOLD from different states. At ss_cold, with the search held at a difference of zero,
    COMP's input moved by 0.29 mV for each mV of coil level, and the nominal offset was
-   -6.6 mV. The channel now gates the op-amp's CMCLK with HS, the enable of the
+   -6.6 mV. The sampler now gates the op-amp's CMCLK with hs, the enable of its
    unity-feedback switches, so the compensation opens with them and stores the HOLD level
    in every frame. The slope fell to 0.12 mV/mV and the nominal offset to -1.75 mV at
    ss_cold (``runs/detector_offset.rst``).

@@ -148,7 +148,7 @@ module mi_logic (
     assign STROBE = strobe_r;
     // CMCLK adds the op-amp's HOLD compensation from s2, once HOLD has settled the big step, until
     // AMP starts at mid-s3. Switched in before HOLD, it would upset the output that C2c still holds.
-    // The channel ends the op-amp's clock earlier, as HOLD's feedback switches open, so CMCLK only
+    // The sampler ends the op-amp's clock earlier, as HOLD's feedback switches open, so CMCLK only
     // has to outlast them.
     assign CMCLK  = cmclk_r & cmclk_f;
 

@@ -79,10 +79,11 @@ confirmed the cause.
 
 What changed.
 
-- The channel gates the op-amp's CMCLK with HS, the enable of HOLD's unity-feedback
+- The channel gates the op-amp's CMCLK with hs, the enable of HOLD's unity-feedback
   switches, through a NAND and an inverter, so the compensation opens with the switches,
-  after the sampling instant of HOLD's noise and before C2c returns. The offset bench
-  drives the op-amp the same way. The slope is 0.12 mV/mV at ss_cold (COMP at -6.2 and
+  after the sampling instant of HOLD's noise and before C2c returns. The gate first stood in
+  the channel's netlist, with a copy in the offset bench, and now sits in the sampler, which
+  makes hs, so both use the same cell. The slope is 0.12 mV/mV at ss_cold (COMP at -6.2 and
   +5.6 mV for 0 and 100 mV).
 - The op-amp is drawn with fingers of 8 to 10 um in its largest devices (259 extracted
   transistors become 186), which cuts every bench's run time.

@@ -30,7 +30,7 @@ xbrst2 rst2_l VSS VSS VDD VDD rst2 sky130_fd_sc_hd__buf_2
 xbpol pol_l VSS VSS VDD VDD pol sky130_fd_sc_hd__buf_2
 xbstrobe strobe_l VSS VSS VDD VDD strobe sky130_fd_sc_hd__buf_2
 xbce ce_l VSS VSS VDD VDD ce sky130_fd_sc_hd__buf_2
-xbcmclk cmclk_l VSS VSS VDD VDD cmclk_in sky130_fd_sc_hd__buf_2
+xbcmclk cmclk_l VSS VSS VDD VDD cmclk sky130_fd_sc_hd__buf_2
 xbtap3 tap3_l VSS VSS VDD VDD TAP3 sky130_fd_sc_hd__buf_2
 xbtap2 tap2_l VSS VSS VDD VDD TAP2 sky130_fd_sc_hd__buf_2
 xbtap1 tap1_l VSS VSS VDD VDD TAP1 sky130_fd_sc_hd__buf_2
@@ -51,17 +51,11 @@ xmux tap_0 tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 tap_11 t
 xrfb_p COIL_P vcml VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
 xrfb_n COIL_N vcml VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
 
-* End the op-amp's clock with HOLD's feedback switches
-* CMCLK from the logic runs from s2 to mid-s3. The op-amp's clock falls when HS has opened the
-* unity-feedback switches, before C2c returns, so the HOLD compensation always stores the HOLD
-* level and never an output that C2c holds. The NMOS of the HOLD-compensation switch opens one
-* inverter after the PMOS.
-xgcmclk cmclk_in hs VSS VSS VDD VDD cmclk_b sky130_fd_sc_hd__nand2_2
-xicmclk cmclk_b VSS VSS VDD VDD cmclk sky130_fd_sc_hd__inv_2
-
 * Sample, amplify and decide
-* The op-amp's buffer drives the comparator and the pins, outside every loop.
-xsampler COIL_P COIL_N smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n hs vcml VDD VSS sampler
-xota sum_p sum_n out_p out_n VOUT_P VOUT_N vcm vcml cmclk cmclk_b VDD VSS ota
+* The op-amp's buffer drives the comparator and the pins, outside every loop. The sampler ends
+* the op-amp's clock with its HOLD switches.
+xsampler COIL_P COIL_N smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n cmclk ock ock_b vcml VDD
++ VSS sampler
+xota sum_p sum_n out_p out_n VOUT_P VOUT_N vcm vcml ock ock_b VDD VSS ota
 xcomp VOUT_P VOUT_N strobe comp comp_b VDD VSS comparator
 .ends mi_channel

@@ -1,6 +1,6 @@
 * Sampler with correlated double sampling
 
-.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE SUM_P SUM_N OUT_P OUT_N HS VCML VDD VSS
+.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE SUM_P SUM_N OUT_P OUT_N CMCLK OCK OCK_B VCML VDD VSS
 
 * Capacitors
 * C1 top plates face the reference and the summing nodes. C0 turns its bottom plate, with its
@@ -33,10 +33,10 @@ xcrn yn vgp cross cross_b VDD VSS tgate wn=5 wp=1
 
 * Store the op-amp offset on C0 at unity feedback
 * The output-side gates are wide because they sit at mid-rail inside the op-amp's loop.
-xshp vgp VCML HS hs_b VDD VSS tgate wn=5 wp=1
-xshn vgn VCML HS hs_b VDD VSS tgate wn=5 wp=1
-xsfp SUM_P OUT_N HS hs_b VDD VSS tgate wn=40 wp=70
-xsfn SUM_N OUT_P HS hs_b VDD VSS tgate wn=40 wp=70
+xshp vgp VCML hs hs_b VDD VSS tgate wn=5 wp=1
+xshn vgn VCML hs hs_b VDD VSS tgate wn=5 wp=1
+xsfp SUM_P OUT_N hs hs_b VDD VSS tgate wn=40 wp=70
+xsfn SUM_N OUT_P hs hs_b VDD VSS tgate wn=40 wp=70
 
 * Close the feedback through C2 or C2c
 xs2ip i2p vgp int_en int_en_b VDD VSS tgate wn=5 wp=1
@@ -58,20 +58,26 @@ xipol POL VSS VSS VDD VDD pol_b sky130_fd_sc_hd__inv_1
 
 * Interlock HOLD with the feedback capacitor
 * Each enable waits for the driven gate of the other, so C2c leaves the summing node before
-* the unity-feedback switches close and returns only after they have opened. HS, the enable of
-* the unity-feedback switches, leaves the cell so that the op-amp's HOLD compensation can open
-* with them.
+* the unity-feedback switches close and returns only after they have opened.
 xhs hold_b cal_en int_en VSS VSS VDD VDD hs0 sky130_fd_sc_hd__nor3_1
 xihs hs0 VSS VSS VDD VDD hs_b sky130_fd_sc_hd__inv_2
-xhsd hs_b VSS VSS VDD VDD HS sky130_fd_sc_hd__inv_2
-xcal HOLD HS ce_b VSS VSS VDD VDD cal_en0 sky130_fd_sc_hd__nor3_1
+xhsd hs_b VSS VSS VDD VDD hs sky130_fd_sc_hd__inv_2
+xcal HOLD hs ce_b VSS VSS VDD VDD cal_en0 sky130_fd_sc_hd__nor3_1
 xical cal_en0 VSS VSS VDD VDD cal_en_b sky130_fd_sc_hd__inv_1
 xcald cal_en_b VSS VSS VDD VDD cal_en sky130_fd_sc_hd__inv_1
-xint HOLD HS CE VSS VSS VDD VDD int_en0 sky130_fd_sc_hd__nor3_1
+xint HOLD hs CE VSS VSS VDD VDD int_en0 sky130_fd_sc_hd__nor3_1
 xiint int_en0 VSS VSS VDD VDD int_en_b sky130_fd_sc_hd__inv_1
 xintd int_en_b VSS VSS VDD VDD int_en sky130_fd_sc_hd__inv_1
 xrst rst_b cal_en VSS VSS VDD VDD rst_en sky130_fd_sc_hd__nor2_1
 xirsten rst_en VSS VSS VDD VDD rst_en_b sky130_fd_sc_hd__inv_1
+
+* End the op-amp's clock with the unity-feedback switches
+* CMCLK from the logic runs from s2 to mid-s3. The op-amp's clock OCK falls when hs has opened
+* the unity-feedback switches, before C2c returns, so the HOLD compensation always stores the
+* HOLD level and never an output that C2c holds. The NMOS of the HOLD-compensation switch opens
+* one inverter after the PMOS.
+xgck CMCLK hs VSS VSS VDD VDD OCK_B sky130_fd_sc_hd__nand2_2
+xick OCK_B VSS VSS VDD VDD OCK sky130_fd_sc_hd__inv_2
 
 * Select the sign
 xstr amp_b POL VSS VSS VDD VDD straight sky130_fd_sc_hd__nor2_1
@@ -100,7 +106,7 @@ cwsump SUM_P VSS 5f
 cwsumn SUM_N VSS 5f
 cwtrack track VSS 10f
 cwtrackb track_b VSS 10f
-cwhs HS VSS 10f
+cwhs hs VSS 10f
 cwhsb hs_b VSS 10f
 cwcal cal_en VSS 5f
 cwcalb cal_en_b VSS 5f

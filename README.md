@@ -16,7 +16,7 @@ Every analog block is a transistor-level design on the kit's devices, and the ca
                  └── SW, HOLD, AMP, RST2, POL, STROBE, CE, CMCLK ──► sampler, ota, comparator
 ```
 
-The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns slots, so the wire is pulsed at 2 MHz. A calibration step takes a pair of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap k+1 with POL high, so the op-amp's output holds G (Vs(k+1) - Vs(k)) with G = C1/C2c = 4. COMP is 1 while the samples still rise. The op-amp's PMOS follower outputs BUFP and BUFN drive the comparator and the VOUT pins outside every loop, and CMCLK adds 6 pF of compensation from s2 until HOLD's feedback switches open, which cuts the noise that HOLD stores on C0. The channel ends the op-amp's CMCLK with the enable of those switches, so the compensation stores the same HOLD level in every frame.
+The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns slots, so the wire is pulsed at 2 MHz. A calibration step takes a pair of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap k+1 with POL high, so the op-amp's output holds G (Vs(k+1) - Vs(k)) with G = C1/C2c = 4. COMP is 1 while the samples still rise. The op-amp's PMOS follower outputs BUFP and BUFN drive the comparator and the VOUT pins outside every loop, and CMCLK adds 6 pF of compensation from s2 until HOLD's feedback switches open, which cuts the noise that HOLD stores on C0. The sampler ends the op-amp's CMCLK with the enable of those switches, so the compensation stores the same HOLD level in every frame.
 
 ## Results
 
