@@ -8,7 +8,7 @@ clock and a 10 uA bias current, and release RST_N. After a wait of 24 frames (12
 the search runs, and CAL_DONE rises with the chosen tap on TAP[3:0].
 
 Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by ``make
-test`` in ``bash .ci/run`` on a fresh clone of commit 5027282, with the op-amp, comparator
+test`` in ``bash .ci/run`` on a fresh clone of commit 6f36caa, with the op-amp, comparator
 and capacitor bank simulated from their
 extracted layouts and every other block from its schematic with junction areas and
 estimated wire loads. The noise figure is an estimate from ``.noise``. A figure marked
@@ -129,7 +129,7 @@ Performance
      - 0.054
    * - Tap 0 ahead of the coil voltage's peak
      - at least 1 tap
-     - 2.13
+     - 2.14
      - 1.83
      - 2.02
    * - Tap step over 1.62 to 1.98 V and 0 to 70 C
@@ -159,9 +159,9 @@ Performance
      - 3.1
    * - Detector offset, sigma of 30 samples
      - at most 3 mV
-     - 1.48
-     - 1.57
-     - 1.67
+     - 1.63
+     - 1.44
+     - 1.83
    * - Detector noise, estimate from ``.noise``
      - at most 300 uVrms
      - 256

@@ -52,9 +52,13 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
        sample that a search near zero input cannot see.
      - medium
      - GBW 30 MHz, 70 dB and settling to 99.5 % in AMP. The offset bench works around
-       a 100 mV sample in both frames.
-     - The offset bench's common level, and ``gain_db`` and ``gbw_mhz`` beside the
-       margins in opamp_ac.
+       a 100 mV sample in both frames. The HOLD compensation opens with HOLD's feedback
+       switches, so it no longer carries one frame's output into the next HOLD.
+     - The offset bench's common level, ``gain_db`` and ``gbw_mhz`` beside the margins in
+       opamp_ac, and the settling bench's row amp_settling. Runs of the offset bench with
+       the search held at 0 and 100 mV of level measure the frames' gain difference
+       (``runs/detector_offset.rst``); what remains of it stands in ``signoff/pending``
+       as offset_systematic.
    * - R6
      - Nothing tied the calibrated tap to the induced-voltage peak, so a sweep peak
        that lags by a tap could leave calibration two taps off.

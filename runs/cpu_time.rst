@@ -14,39 +14,39 @@ cover. They are records, not timed tests. Unless a row says otherwise, each was 
      - Source
    * - Whole CI
      - 30 min on 8 cores
-     - 1466 s (24.4 min) for ``make test``, 1475 s for the whole script, ending SIGNOFF PASS
+     - 1344 s (22.4 min) for ``make test``, 1352 s for the whole script, ending SIGNOFF PASS
        for ota, comparator and cap_bank and SIGNOFF OPEN for mi_channel
-     - ``bash .ci/run`` on a fresh clone of commit 5027282, with an empty HOME and CI=true;
+     - ``bash .ci/run`` on a fresh clone of commit 6f36caa, with an empty HOME and CI=true;
        its line "ci: make test took ... s"
    * - Channel bench at tt, ss_cold and ff_hot
      - 15 min
-     - 1299 s, 1257 s and 1286 s of ngspice CPU (32 frames each), 1289 to 1330 s of wall time
+     - 1205 s, 1216 s and 1221 s of ngspice CPU (32 frames each), 1221 to 1237 s of wall time
      - the same run, line "ngspice used ... s of CPU" of each corner's ``command.log``
    * - Offset bench, one sample
      - 20 s a sample
-     - 52 s alone at tt; 55 s on average over the 90 samples of the whole CI run, five at a
+     - 52 s alone at tt; 48 s on average over the 90 samples of the whole CI run, five at a
        time beside the channel runs
      - ``signoff sim signoff/mi_channel.toml offset --corner tt --samples 0`` (wall time of the
        command, on an otherwise idle machine); the run's samples from their folders' times
    * - opamp_ac, one point
      - 10 s
-     - 18 s alone; 12 s on average in the whole CI run
+     - 18 s alone; 13 s on average in the whole CI run
      - ``signoff sim signoff/mi_channel.toml opamp_ac --corner tt --at vdd=1.8 --at temp=27``
    * - settling, one point
      - (part of opamp_ac's 10 s)
-     - 9 s on average over 27 points; 7 s in the whole CI run
+     - 9 s on average over 27 points; 6 s in the whole CI run
      - ``signoff sim signoff/mi_channel.toml settling``, 231 s of CPU for 27 points
    * - taps, one point
      - 30 s
-     - 31 s of ngspice analysis alone; 29 s on average over the whole CI run's 37 runs
+     - 31 s of ngspice analysis alone; 28 s on average over the whole CI run's 37 runs
      - a copy of one run's deck at tt, 1.8 V, 27 C, run by ngspice alone with ``rusage``
    * - startup, one corner
      - 60 s
-     - 98 s at tt alone, before the op-amp's wider fingers; 55 s on average in the whole CI run
+     - 98 s at tt alone, before the op-amp's wider fingers; 51 s on average in the whole CI run
      - ``signoff sim signoff/mi_channel.toml startup --corner tt --samples 0``
    * - noise, one corner
      - 30 s
-     - 41 s at tt alone, before the op-amp's wider fingers; 24 s on average in the whole CI run
+     - 41 s at tt alone, before the op-amp's wider fingers; 20 s on average in the whole CI run
      - ``signoff sim signoff/mi_channel.toml noise --corner tt --samples 0``
 
 Earlier records
@@ -59,6 +59,10 @@ Earlier records
      - Budget
      - Recorded
      - Source
+   * - Whole CI, commit 5027282 (the op-amp clock's gate still in the channel's netlist)
+     - 30 min on 8 cores
+     - 1466 s (24.4 min) for ``make test``; the channel runs took 1257 to 1299 s of CPU
+     - ``bash .ci/run`` on a fresh clone
    * - Whole CI, commit bf8bd47 (the wider fingers, KLU, the settling bench, the offset search
        with six decisions)
      - 30 min on 8 cores
@@ -94,9 +98,9 @@ What the run time is made of
 ----------------------------
 
 The channel bench is the whole run's longest path. Its three corners start first and take
-three cores for about 22 minutes, and every other bench of ``signoff/mi_channel.toml`` shares
-the other five: 90 offset samples (about 4,900 s of run time), 37 taps runs (1,060 s), 27
-opamp_ac and 27 settling points (510 s), and the startup and noise corners (240 s). These
+three cores for about 20 minutes, and every other bench of ``signoff/mi_channel.toml`` shares
+the other five: 90 offset samples (about 4,300 s of run time), 37 taps runs (1,020 s), 27
+opamp_ac and 27 settling points (520 s), and the startup and noise corners (210 s). These
 end within a minute of the channel runs, and the planted fault's 10 taps runs follow. The
 analog configurations of the three drawn cells end in the first minute beside them. The
 times above are from the runs' folders and the channel's own CPU lines; no bench is timed by

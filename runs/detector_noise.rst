@@ -102,6 +102,6 @@ crossing in that design's crossings run.
 
 The op-amp's largest devices were later drawn with fingers of 8 to 10 um, and the HOLD
 compensation was made to open just after HOLD's feedback switches, so it is still in place
-when HOLD's noise is sampled, as the noise bench assumes. The whole CI run of commit 5027282 (``runs/cpu_time.rst``) gives 256, 237 and 290 uV at
+when HOLD's noise is sampled, as the noise bench assumes. The whole CI run of commit 6f36caa (``runs/cpu_time.rst``) gives 256, 237 and 290 uV at
 tt, ss_cold and ff_hot, and the crossings run of the same design 292 uV at worst
 (``runs/corner_crossings.rst``).

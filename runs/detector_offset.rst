@@ -99,6 +99,12 @@ What changed.
   three corners. In the whole CI run of commit 5027282 (``runs/cpu_time.rst``) this last
   bench gave a sigma of 1.48, 1.57 and 1.67 mV at tt, ss_cold and ff_hot, with samples from
   -1.5 to +4.5, -4.5 to +1.5 and -1.5 to +5.5 mV.
+- The clock's gate then moved from the channel's netlist into the sampler. The nominal
+  threshold at tt (+0.5 mV) and the noise figure stayed the same to the last digit, but the
+  devices' order changed, and with it each seed's mismatch draw. The whole CI run of commit
+  6f36caa gave a sigma of 1.63, 1.44 and 1.83 mV, with samples from -2.5 to +3.5, -4.5 to
+  +1.5 and -3.5 to +4.5 mV. The spread between the two runs is that of two sets of 30
+  samples.
 
 Nominal offsets (``--samples 0``) after the change, against before it:
 

@@ -20,14 +20,14 @@ The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns
 
 ## Results
 
-Every figure here comes from one run of `make test` on a fresh clone of commit 5027282 (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
+Every figure here comes from one run of `make test` on a fresh clone of commit 6f36caa (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
 
 | Specification row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.15 | 0.15 | 0.06 | channel | met |
 | Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 0 | 0 | channel | met |
 | Sampled amplitude's lag behind the coil voltage (`sample_lag_ns`, the project's own row) | at most 0.3 ns | 0.065 | 0.087 | 0.054 | channel | met |
-| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.13 | 1.83 | 2.02 | channel | met |
+| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.14 | 1.83 | 2.02 | channel | met |
 | Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.30 | | | channel | met |
 | Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.29 to 1.50 | 1.34 to 1.50 | 1.28 to 1.52 | taps | met |
 | Tap step, 10 fixed-seed mismatch samples (the project's own row) | 1.0 to 2.0 ns | 1.22 to 1.63 | | | taps | met |
@@ -36,7 +36,7 @@ Every figure here comes from one run of `make test` on a fresh clone of commit 5
 | Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 97.7 | 96.4 | 98.9 | opamp_ac | met |
 | AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.91 | 100.00 | settling | met |
 | Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 8.1 | 3.1 | startup | met |
-| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.48 | 1.57 | 1.67 | offset | met |
+| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.63 | 1.44 | 1.83 | offset | met |
 | Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 256 | 237 | 290 | noise | met |
 | Model against transistors | 5 %, 1 tap | | | | channel | the model is not built yet |
 
