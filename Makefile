@@ -8,13 +8,21 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 COSIM := build/rtl/mi_logic_cosim.so
 RTL := rtl/mi_logic.sv rtl/mi_logic_cosim.sv
-CHANNEL_RUN := build/signoff/mi_channel.sim.channel/spec/channel/tt
+CHANNEL_SIM := build/signoff/mi_channel.sim.channel/spec
+RUN := build/signoff/mi_channel/spec
+PY_PACKAGES := "numpy>=2.0" "matplotlib>=3.8" "pytest>=8"
 
-.PHONY: all netlist rtl layout build channel signoff crossings plots-layout pytest pending test clean
+.PHONY: all deps netlist rtl layout flow build channel signoff crossings plots plots-layout pytest pending test clean
 
 all: build
 
-build: netlist rtl layout
+build: deps netlist rtl layout flow
+
+# Install the Python packages that the benches, plots and tests import, where they are missing
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || { \
+	  echo "installing $(PY_PACKAGES)"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES); }
 
 # Netlist leaf cells
 netlist: $(NETLISTS)
@@ -56,11 +64,31 @@ $(COSIM): $(RTL)
 	  ngspice vlnggen -- --top-module mi_logic_cosim $(addprefix ../../,$(RTL)) >vlnggen.log 2>&1 && \
 	  test -s .so && mv .so $(notdir $@) || { cat vlnggen.log; exit 1; }
 
-# Run the channel bench at tt and plot its sweep
+# Run the logic through the stock OpenROAD flow
+# The flow starts afresh whenever the RTL, the configuration or the constraints change. The final
+# database is removed after a failure, so that the next make runs the flow again.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_ODB := build/flow/results/sky130hd/mi_logic/base/6_final.odb
+
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB): rtl/mi_logic.sv flow/config.mk flow/mi_logic.sdc flow/run.sh
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "flow: OpenROAD-flow-scripts not found in FLOW_HOME = $(FLOW_HOME)"; exit 1; }
+	@FLOW_HOME="$(FLOW_HOME)" flow/run.sh || { rm -f $@; exit 1; }
+
+# Run the channel bench at tt and plot its sweep and its search
 channel: build
 	signoff sim $(CONFIG) channel --corner tt
-	$(PYTHON) -m apposite_peak.plots $(CHANNEL_RUN)/sweep.csv doc/sweep_tt.png \
-	  "Tap sweep and calibration, channel bench at tt"
+	@mkdir -p build/plots
+	$(PYTHON) -m apposite_peak.plots sweep $(CHANNEL_SIM) build/plots/sweep_tt.png
+	$(PYTHON) -m apposite_peak.plots calibration $(CHANNEL_SIM)/channel/tt build/plots/calibration_tt.png
+
+# Draw the datasheet's curves from the last make test
+plots: deps
+	$(PYTHON) -m apposite_peak.plots sweep $(RUN) doc/sweep.png
+	$(PYTHON) -m apposite_peak.plots calibration $(RUN)/channel/tt doc/calibration_tt.png
+	$(PYTHON) -m apposite_peak.plots offset $(RUN) doc/offset.png
+	$(PYTHON) -m apposite_peak.plots noise $(RUN) doc/noise.png
 
 # Sign off every configuration side by side
 # Each run writes its own log, printed whole once all have ended, so a short configuration does

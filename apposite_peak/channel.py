@@ -1,5 +1,6 @@
 """Channel bench"""
 
+import concurrent.futures
 import dataclasses
 import os
 import resource
@@ -9,16 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import blocks, flow, model, model_bench, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 SLOT = 62.5e-9
 FRAME = 8 * SLOT
 TAPS = 16
 R_WIRE = 33.0
-
-# The logic's power is taken from the budget until the flow reports it.
-LOGIC_POWER_MW = 0.040
 
 RESET_RELEASE = 1.515e-6
 FIRST_FRAME = 1.5626e-6
@@ -48,6 +46,7 @@ TRACES = {
     "tap2": "v(tap2)",
     "tap1": "v(tap1)",
     "tap0": "v(tap0)",
+    "comp": "v(xchannel.comp)",
     "coil_p": "v(coil_p)",
     "coil_n": "v(coil_n)",
     "c1p_coil": f"v({C1_PLATES[0]})",
@@ -93,6 +92,7 @@ class Result:
     tap0_lead_taps: float
     sample_lag_ns: float
     power_analog_mw: float
+    power_logic_mw: float
     power_mw: float
 
 
@@ -174,7 +174,7 @@ def tracking_lag(frames, table):
     return float(np.median(lags))
 
 
-def figures(frames, table, vdd, vdd_drv):
+def figures(frames, table, vdd, vdd_drv, logic_power_mw):
     """The channel's figures from its frames."""
     swept = sweep(frames)
     time = table["time"]
@@ -224,7 +224,8 @@ def figures(frames, table, vdd, vdd_drv):
         tap0_lead_taps=(coil_peak - sample_off[0]) / step,
         sample_lag_ns=tracking_lag(swept, table) * 1e9,
         power_analog_mw=power_analog_mw,
-        power_mw=power_analog_mw + LOGIC_POWER_MW,
+        power_logic_mw=logic_power_mw,
+        power_mw=power_analog_mw + logic_power_mw,
     )
 
 
@@ -311,10 +312,6 @@ def rename(table):
     return {"time": table["time"], **{key: table[name] for key, name in TRACES.items()}}
 
 
-FATAL = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unable to open", "too few parameters",
-         "too many parameters", "no such command", "undefined parameter")
-
-
 def run(folder, header, netlist, cosim, vdd, vdd_drv):
     folder = Path(folder)
     table_path = folder / "channel.txt"
@@ -329,8 +326,7 @@ def run(folder, header, netlist, cosim, vdd, vdd_drv):
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"channel: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", flush=True)
-    errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-              if line.strip().lower().startswith(FATAL) or "aborted" in line.lower()]
+    errors = blocks.ngspice_errors(log_path.read_text(errors="replace"))
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {log_path}")
     return rename(waves.read_table(table_path, column_names()))
@@ -350,41 +346,68 @@ def report(result):
     print(f"tap0_lead_taps = {result.tap0_lead_taps:.4f}")
     print(f"sample_lag_ns = {result.sample_lag_ns:.4f}")
     print(f"power_analog_mw = {result.power_analog_mw:.4f}")
-    print(f"power_logic_mw = {LOGIC_POWER_MW:.4f}")
+    print(f"power_logic_mw = {result.power_logic_mw:.4f}")
     print(f"power_mw = {result.power_mw:.4f}")
 
 
-def write_sweep(path, result):
-    lines = ["tap,sample_mv,sample_off_ns"]
-    lines += [f"{tap},{mv:.4f},{off:.4f}" for tap, (mv, off) in enumerate(zip(result.sweep_mv, result.sample_off_ns))]
-    lines += [f"# coil_peak_ns={result.coil_peak_ns:.4f} cal_tap={result.cal_tap} step_ns={result.step_ns:.4f}"]
+def write_sweep(path, result, predicted):
+    lines = ["tap,sample_mv,sample_off_ns,model_mv"]
+    lines += [f"{tap},{mv:.4f},{off:.4f},{model_mv:.4f}"
+              for tap, (mv, off, model_mv) in enumerate(zip(result.sweep_mv, result.sample_off_ns, predicted["samples"]))]
+    lines += [f"# coil_peak_ns={result.coil_peak_ns:.4f} cal_tap={result.cal_tap} step_ns={result.step_ns:.4f} "
+              f"model_tap={predicted['search'].tap}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
+def compare(result, predicted):
+    """The model against the same run's transistors, at the tap that the model keeps."""
+    tap = predicted["search"].tap
+    transistor = result.sweep_mv[tap]
+    if abs(transistor) < 1.0:
+        raise BenchError(f"the transistor sample at tap {tap} is {transistor:.3f} mV, too small to compare with")
+    return {
+        "model_tap": tap,
+        "model_tap_diff": abs(tap - result.cal_tap),
+        "model_amplitude_error_pct": 100 * abs(predicted["samples"][tap] - transistor) / abs(transistor),
+    }
 
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
+        vdd = float(blocks.environment("SIGNOFF_VDD"))
         vdd_drv = float(os.environ.get("SIGNOFF_VDD_DRV") or vdd)
+        header = blocks.environment("SIGNOFF_HEADER")
+        netlist = blocks.environment("SIGNOFF_NETLIST")
         cosim = ROOT / "build" / "rtl" / "mi_logic_cosim.so"
         if not cosim.is_file():
             raise BenchError(f"{cosim} is missing; run make rtl")
-        table = run(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), cosim, vdd, vdd_drv)
-        frames = split_frames(table, vdd)
-        print(f"channel: measured {len(frames)} frames", flush=True)
-        result = figures(frames, table, vdd, vdd_drv)
-    except (BenchError, waves.WaveError) as error:
+        head = model.Head.from_deck()
+        corner_name, logic_power_mw = flow.logic_power(ROOT)
+        print(f"channel: the logic takes {logic_power_mw:.4f} mW at 16 MHz, the {corner_name} corner of the flow's "
+              f"power report", flush=True)
+
+        # Run the block decks beside the channel, one at a time in folders of their own
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            decks = pool.submit(blocks.corner, folder / "blocks", header, netlist, vdd)
+            table = run(folder, header, netlist, cosim, vdd, vdd_drv)
+            frames = split_frames(table, vdd)
+            print(f"channel: measured {len(frames)} frames", flush=True)
+            result = figures(frames, table, vdd, vdd_drv, logic_power_mw)
+            corner, _ = decks.result()
+
+        model_bench.report_parameters(corner)
+        predicted = model_bench.predict(head, corner)
+        comparison = compare(result, predicted)
+    except (BenchError, blocks.BlockError, flow.FlowError, model.ModelError, waves.WaveError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
     report(result)
-    write_sweep(folder / "sweep.csv", result)
+    print(f"model_tap = {comparison['model_tap']}")
+    print(f"model_tap_diff = {comparison['model_tap_diff']}")
+    print(f"model_amplitude_error_pct = {comparison['model_amplitude_error_pct']:.4f}")
+    print(f"model_success_pct = {predicted['success_pct']:.2f}")
+    write_sweep(folder / "sweep.csv", result, predicted)
     return 0
 
 

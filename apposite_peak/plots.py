@@ -1,5 +1,6 @@
 """Datasheet plots"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -9,41 +10,45 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from . import channel, waves  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
+NOISE_TERMS = {
+    "noise_c1_uv": "C1 tracking",
+    "noise_hold_uv": "HOLD",
+    "noise_reset_uv": "C2c reset",
+    "noise_amp_uv": "AMP",
+    "noise_comp_uv": "comparator",
+}
+
+
+class PlotError(ValueError):
+    """A run folder or table that cannot be plotted."""
+
 
 def read_sweep(path):
-    """Read the channel bench's sweep.csv: taps, samples, instants and the footer's figures."""
+    """Read the channel bench's sweep.csv: taps, samples, instants, the model's samples and the footer."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"{path}: no sweep table")
+        raise PlotError(f"{path}: no sweep table")
     rows, footer = [], {}
     for line in path.read_text().splitlines():
         if line.startswith("#"):
             footer = dict(word.split("=", 1) for word in line[1:].split())
         elif line and not line.startswith("tap,"):
-            tap, sample, off = line.split(",")
-            rows.append((int(tap), float(sample), float(off)))
-    if len(rows) != 16 or not {"coil_peak_ns", "cal_tap", "step_ns"} <= set(footer):
-        raise ValueError(f"{path}: expected 16 taps and a footer with coil_peak_ns, cal_tap and step_ns")
+            try:
+                tap, sample, off, model_mv = line.split(",")
+                rows.append((int(tap), float(sample), float(off), float(model_mv)))
+            except ValueError:
+                raise PlotError(f"{path}: unreadable row {line!r}") from None
+    if len(rows) != 16 or not {"coil_peak_ns", "cal_tap", "step_ns", "model_tap"} <= set(footer):
+        raise PlotError(f"{path}: expected 16 taps and a footer with coil_peak_ns, cal_tap, step_ns and model_tap")
     return np.array(rows), {key: float(value) for key, value in footer.items()}
 
 
-def sweep_plot(sweep_csv, png, title):
-    rows, footer = read_sweep(sweep_csv)
-    taps, samples, instants = rows[:, 0], rows[:, 1], rows[:, 2]
-    peak_tap = np.interp(footer["coil_peak_ns"], instants, taps)
-    cal_tap = int(footer["cal_tap"])
-
-    # Draw the sweep with the ring's peak and the calibrated tap
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(taps, samples, "o-", color="tab:blue", label="sampled amplitude (transistors)")
-    axes.axvline(peak_tap, color="tab:red", linestyle="--", label=f"coil voltage peak ({footer['coil_peak_ns']:.2f} ns)")
-    axes.plot([cal_tap], [samples[cal_tap]], "s", color="tab:green", markersize=10, fillstyle="none",
-              markeredgewidth=2, label=f"calibrated tap {cal_tap}")
-    axes.set_xlabel(f"tap (mean step {footer['step_ns']:.2f} ns)")
-    axes.set_ylabel("COIL_P - COIL_N sample (mV)")
-    axes.set_xticks(range(16))
+def finish(figure, axes, png, title):
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
     axes.set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(png)
@@ -51,10 +56,133 @@ def sweep_plot(sweep_csv, png, title):
     print(f"wrote {png}")
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 -m apposite_peak.plots SWEEP_CSV PNG TITLE")
+def sweep_plot(spec, png):
+    """The sweep of every corner that ran, with the model's samples and each calibrated tap."""
+    found = [corner for corner in CORNERS if (Path(spec) / "channel" / corner / "sweep.csv").is_file()]
+    if not found:
+        raise PlotError(f"{spec}: no channel run with a sweep.csv")
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
+    for corner in found:
+        rows, footer = read_sweep(Path(spec) / "channel" / corner / "sweep.csv")
+        instants, samples, model_mv = rows[:, 2], rows[:, 1], rows[:, 3]
+        cal_tap = int(footer["cal_tap"])
+        colour = COLOURS[corner]
+        axes.plot(instants, samples, "o", color=colour, markersize=4, label=f"{corner}, transistors")
+        axes.plot(instants, model_mv, "-", color=colour, linewidth=1, label=f"{corner}, model")
+        axes.plot([instants[cal_tap]], [samples[cal_tap]], "s", color=colour, markersize=11, fillstyle="none",
+                  markeredgewidth=2)
+        axes.axvline(footer["coil_peak_ns"], color=colour, linestyle=":", linewidth=1)
+    axes.set_xlabel("sampling instant after the wire current's edge (ns)")
+    axes.set_ylabel("held sample COIL_P - COIL_N (mV)")
+    axes.legend(fontsize=7, ncol=2)
+    finish(figure, axes, png, "Tap sweep; squares: calibrated tap, dotted: coil voltage peak")
+
+
+def calibration_plot(run, png):
+    """TAP and COMP through the wait and the search of one channel run."""
+    table = channel.rename(waves.read_table(Path(run) / "channel.txt", channel.column_names()))
+    time = table["time"]
+    vdd = float(np.max(table["fire"]))
+    if vdd < 1.0:
+        raise PlotError(f"{run}: FIRE never rises above 1 V")
+    tap = sum((table[f"tap{bit}"] > vdd / 2).astype(int) << bit for bit in range(4))
+    comp = table["comp"] > vdd / 2
+    done = table["done"] > vdd / 2
+    calibrating = table["ce"] > vdd / 2
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.step(time * 1e6, tap, where="post", color="tab:blue")
+    top.fill_between(time * 1e6, 0, 15.5, where=calibrating, step="post", color="tab:green", alpha=0.12,
+                     label="CE (search)")
+    if done.any():
+        top.axvline(time[np.argmax(done)] * 1e6, color="tab:red", linestyle="--", label="CAL_DONE")
+    top.set_ylabel("TAP")
+    top.set_yticks(range(0, 16, 3))
+    top.legend(fontsize=8, loc="upper left")
+    top.grid(alpha=0.3)
+    bottom.step(time * 1e6, comp.astype(int), where="post", color="tab:purple")
+    bottom.set_ylabel("COMP")
+    bottom.set_yticks([0, 1])
+    bottom.set_xlabel("time (us)")
+    finish(figure, bottom, png, "")
+    return png
+
+
+def printed_once(log, name):
+    """The one value that a run's log prints as 'name = number'."""
+    text = Path(log).read_text(errors="replace")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise PlotError(f"{log}: {name} is printed {len(found)} times, once expected")
     try:
-        sweep_plot(*sys.argv[1:])
-    except ValueError as error:
-        sys.exit(str(error))
+        return float(found[0])
+    except ValueError:
+        raise PlotError(f"{log}: {name} = {found[0]!r} is not a number") from None
+
+
+def offset_samples(spec, corner):
+    """The signed offset of every mismatch sample that a run made at one corner."""
+    logs = sorted((Path(spec) / "offset").glob(f"{corner}_sample_*/run.log"))
+    return np.array([printed_once(log, "offset_mv") for log in logs])
+
+
+def offset_plot(spec, png):
+    """The signed offset of every mismatch sample at each corner."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        samples = offset_samples(spec, corner)
+        if samples.size < 2:
+            raise PlotError(f"{spec}: fewer than two offset samples at {corner}")
+        spread = np.linspace(-0.25, 0.25, samples.size)
+        axes.plot(samples, index + spread, "o", color=COLOURS[corner], markersize=4,
+                  label=f"{corner}: sigma {np.std(samples, ddof=1):.2f} mV of {samples.size}")
+    axes.set_yticks(range(len(CORNERS)), CORNERS)
+    axes.set_xlabel("offset at the coil input, Vs(k+1) - Vs(k) at which COMP flips (mV)")
+    axes.axvline(0, color="black", linewidth=0.8)
+    axes.legend(fontsize=8)
+    finish(figure, axes, png, "Detector offset, fixed-seed mismatch samples")
+
+
+def noise_terms(log):
+    """The noise bench's terms and total from its log."""
+    return {name: printed_once(log, name) for name in (*NOISE_TERMS, "noise_uv")}
+
+
+def noise_plot(spec, png):
+    """Each phase's noise at the input, at each corner."""
+    logs = {corner: Path(spec) / "noise" / corner / "run.log" for corner in CORNERS}
+    missing = [corner for corner, log in logs.items() if not log.is_file()]
+    if missing:
+        raise PlotError(f"{spec}: no noise run at {', '.join(missing)}")
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    width = 0.8 / (len(NOISE_TERMS) + 1)
+    for index, corner in enumerate(CORNERS):
+        terms = noise_terms(logs[corner])
+        for offset, (name, label) in enumerate((*NOISE_TERMS.items(), ("noise_uv", "total"))):
+            axes.bar(index + (offset - len(NOISE_TERMS) / 2) * width, terms[name], width,
+                     color=f"C{offset}", label=label if index == 0 else None)
+    axes.axhline(300, color="tab:red", linestyle="--", linewidth=1, label="limit")
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("input-referred noise (uVrms)")
+    axes.legend(fontsize=7, ncol=4)
+    finish(figure, axes, png, "Detector noise terms, estimates from .noise")
+
+
+COMMANDS = {"sweep": sweep_plot, "calibration": calibration_plot, "offset": offset_plot, "noise": noise_plot}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[0] not in COMMANDS:
+        print(f"usage: python3 -m apposite_peak.plots {{{'|'.join(COMMANDS)}}} RUN_FOLDER PNG", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[0]](argv[1], argv[2])
+    except (PlotError, waves.WaveError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

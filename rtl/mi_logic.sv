@@ -125,10 +125,12 @@ module mi_logic (
                         search_tap <= search_tap + 4'd1;
                         TAP        <= search_tap + 4'd1;
                     end else begin
+                        // Tap 0 opens ahead of any peak, so a fall at k = 0 means that no rise was seen
                         state    <= DONE;
                         TAP      <= MANUAL ? TAP_SET : search_tap;
                         CE       <= 1'b0;
                         CAL_DONE <= 1'b1;
+                        CAL_FAIL <= search_tap == 4'd0;
                     end
                 end
                 default: begin

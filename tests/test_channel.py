@@ -1,11 +1,14 @@
 """Channel figures from a synthetic run with known answers"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
-from apposite_peak import channel, waves
+from apposite_peak import channel, model, waves
 
 VDD = 1.8
+LOGIC_MW = 0.05
 SLOT = channel.SLOT
 FRAME = channel.FRAME
 STEP = 1.4e-9
@@ -93,7 +96,7 @@ def result():
     table = standard_run()
     frames = channel.split_frames(table, VDD)
     print(f"split {len(frames)} synthetic frames")
-    return channel.figures(frames, table, VDD, VDD)
+    return channel.figures(frames, table, VDD, VDD, LOGIC_MW)
 
 
 def test_frames_read_taps_and_instants():
@@ -121,7 +124,7 @@ def test_sweep_and_calibration_errors(result):
 
 def test_late_tap_is_judged_by_time():
     table = standard_run(final_tap=4)
-    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD)
+    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
     print(f"tap 4 lies {result.cal_peak_error_taps:.3f} taps from the peak")
     assert result.tap_error == 2
     assert result.cal_peak_error_taps == pytest.approx((1.6 + 4 * 1.4 - 4.6) / 1.4, abs=0.03)
@@ -129,19 +132,20 @@ def test_late_tap_is_judged_by_time():
 
 def test_inverted_sample_moves_the_sweep_peak():
     table = standard_run(sample_sign=-1.0)
-    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD)
+    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
     assert result.sweep_peak_tap != 2
 
 
 def test_power_excludes_the_wire(result):
     expected = (P_CORE + P_DRIVER) * 1e3
     assert result.power_analog_mw == pytest.approx(expected, rel=0.01)
-    assert result.power_mw == pytest.approx(expected + channel.LOGIC_POWER_MW, rel=0.01)
+    assert result.power_logic_mw == LOGIC_MW
+    assert result.power_mw == pytest.approx(expected + LOGIC_MW, rel=0.01)
 
 
 def test_fail_flag_is_read():
     table = standard_run(final_tap=15, fail=True)
-    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD)
+    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
     assert result.cal_fail and result.cal_tap == 15
 
 
@@ -149,14 +153,14 @@ def test_missing_sweep_tap_fails():
     table = standard_run()
     table["manual"] = np.where(table["time"] > 10 * FRAME, 0.0, table["manual"])
     with pytest.raises(channel.BenchError, match="no frame for taps"):
-        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD)
+        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
 
 
 def test_unfinished_calibration_fails():
     table = standard_run()
     table["done"] = np.zeros_like(table["time"])
     with pytest.raises((channel.BenchError, waves.WaveError), match="CAL_DONE"):
-        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD)
+        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
 
 
 def test_dead_wire_fails():
@@ -183,7 +187,7 @@ def test_missing_environment_fails(monkeypatch):
 def test_tracking_lag_is_measured(lag):
     table = standard_run(lag=lag)
     frames = channel.split_frames(table, VDD)
-    result = channel.figures(frames, table, VDD, VDD)
+    result = channel.figures(frames, table, VDD, VDD, LOGIC_MW)
     print(f"lag {lag * 1e9:.2f} ns measured as {result.sample_lag_ns:.3f} ns")
     assert result.sample_lag_ns == pytest.approx(lag * 1e9, abs=0.05)
 
@@ -191,7 +195,7 @@ def test_tracking_lag_is_measured(lag):
 def test_tracking_lead_reads_negative():
     table = standard_run(lag=-0.3e-9)
     frames = channel.split_frames(table, VDD)
-    result = channel.figures(frames, table, VDD, VDD)
+    result = channel.figures(frames, table, VDD, VDD, LOGIC_MW)
     assert result.sample_lag_ns == pytest.approx(-0.3, abs=0.05)
 
 
@@ -201,3 +205,30 @@ def test_tracking_lag_needs_a_late_frame():
     early = [frame for frame in frames if frame.sample_off < frame.coil_peak]
     with pytest.raises(channel.BenchError, match="tracking lag"):
         channel.tracking_lag(early, table)
+
+
+def predicted(tap, samples):
+    return {"search": model.Search(tap=tap, fail=False, decisions=[]), "samples": samples}
+
+
+def test_model_is_compared_at_its_own_tap(result):
+    print("comparing a model that keeps tap 3 with 5 % more amplitude")
+    samples = [1.05 * value for value in result.sweep_mv]
+    comparison = channel.compare(result, predicted(3, samples))
+    assert comparison["model_tap"] == 3
+    assert comparison["model_tap_diff"] == abs(3 - result.cal_tap)
+    assert comparison["model_amplitude_error_pct"] == pytest.approx(5.0)
+
+
+def test_model_error_is_symmetric(result):
+    print("a model 4 % low and 4 % high give the same error")
+    low = channel.compare(result, predicted(2, [0.96 * value for value in result.sweep_mv]))
+    high = channel.compare(result, predicted(2, [1.04 * value for value in result.sweep_mv]))
+    assert low["model_amplitude_error_pct"] == pytest.approx(high["model_amplitude_error_pct"]) == pytest.approx(4.0)
+
+
+def test_model_is_not_compared_at_a_zero_sample(result):
+    samples = list(result.sweep_mv)
+    zero = dataclasses.replace(result, sweep_mv=[0.0] * 16)
+    with pytest.raises(channel.BenchError, match="too small"):
+        channel.compare(zero, predicted(2, samples))

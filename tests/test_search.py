@@ -6,18 +6,21 @@ from pathlib import Path
 
 import pytest
 
-from apposite_peak.search import calibrate, read_case
+from apposite_peak import model
+from apposite_peak.logic import read_case
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 CASES = HERE / "cases" / "search"
 
+# A first difference that is not positive means that no rise was seen, so the search fails at tap 0
 EXPECTED = {
     "ring_peak_tap2.txt": (2, False),
-    "peak_at_tap0.txt": (0, False),
+    "peak_at_tap0.txt": (0, True),
     "rising.txt": (15, True),
-    "flat_start.txt": (0, False),
+    "flat_start.txt": (0, True),
     "peak_at_tap14.txt": (14, False),
+    "no_ring.txt": (0, True),
 }
 
 
@@ -46,8 +49,9 @@ def run_logic(simulator, samples):
 
 @pytest.mark.parametrize("case", sorted(EXPECTED))
 def test_model_search(case):
-    print(f"searching {case} with the Python rule")
-    assert calibrate(read_case(CASES / case)) == EXPECTED[case]
+    print(f"searching {case} with the model")
+    found = model.search(read_case(CASES / case))
+    assert (found.tap, found.fail) == EXPECTED[case]
 
 
 @pytest.mark.parametrize("case", sorted(EXPECTED))
@@ -62,7 +66,7 @@ def test_every_case_has_an_answer():
 
 def test_reversed_ring_moves_the_tap():
     samples = read_case(CASES / "ring_peak_tap2.txt")
-    assert calibrate(samples[::-1]) != calibrate(samples)
+    assert model.search(samples[::-1]).tap != model.search(samples).tap
 
 
 def test_short_case_fails(tmp_path):
@@ -86,4 +90,4 @@ def test_missing_case_fails(tmp_path):
 
 def test_wrong_length_fails():
     with pytest.raises(ValueError, match="16 samples"):
-        calibrate([1.0] * 15)
+        model.search([1.0] * 15)
