@@ -47,9 +47,10 @@ def environment(name):
 
 
 def ngspice_errors(text):
-    """Lines of an ngspice log that make its results worthless."""
+    """Lines of an ngspice log that make its results worthless, an ignored netlist line among them."""
     return [line.strip() for line in text.splitlines()
-            if line.strip().lower().startswith(FATAL) or "aborted" in line.lower()]
+            if line.strip().lower().startswith(FATAL) or "aborted" in line.lower()
+            or re.search(r"is not a valid .* line, ignored", line)]
 
 
 def deck_text(name, header, netlist):
@@ -61,6 +62,18 @@ def deck_text(name, header, netlist):
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 
+def ngspice(deck, folder, log):
+    """Run ngspice on a deck and return its exit code and its own CPU time in seconds.
+
+    The CPU time is this run's alone, taken from wait4, since other decks may run beside it.
+    """
+    with open(log, "w") as output:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run_deck(folder, name, header, netlist):
     """Run one deck in a folder of its own and return its log."""
     folder = Path(folder) / name
@@ -69,13 +82,12 @@ def run_deck(folder, name, header, netlist):
     log = folder / "ngspice.log"
     deck.write_text(deck_text(name, header, netlist))
     print(f"blocks: running the {name} deck, log in {log}", flush=True)
-    with open(log, "w") as output:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
+    code, cpu = ngspice(deck, folder, log)
     text = log.read_text(errors="replace")
     errors = ngspice_errors(text)
-    if done.returncode != 0 or errors:
-        raise BlockError(f"the {name} deck failed ({errors[0] if errors else f'exit {done.returncode}'}); see {log}")
+    if code != 0 or errors:
+        raise BlockError(f"the {name} deck failed ({errors[0] if errors else f'exit {code}'}); see {log}")
+    print(f"blocks: the {name} deck used {cpu:.0f} s of CPU", flush=True)
     return text
 
 

@@ -3,8 +3,6 @@
 import concurrent.futures
 import dataclasses
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -322,13 +320,11 @@ def run(folder, header, netlist, cosim, vdd, vdd_drv):
 
     print(f"channel: simulating up to {FRAMES} frames at {vdd} V, largest step {MAX_STEP * 1e9:g} ns, "
           f"log in {log_path}", flush=True)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"channel: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", flush=True)
+    code, cpu = blocks.ngspice(deck_path, folder, log_path)
+    print(f"channel: ngspice used {cpu:.0f} s of CPU", flush=True)
     errors = blocks.ngspice_errors(log_path.read_text(errors="replace"))
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {log_path}")
+    if code != 0 or errors:
+        raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {code}'}); see {log_path}")
     return rename(waves.read_table(table_path, column_names()))
 
 

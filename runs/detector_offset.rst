@@ -153,3 +153,47 @@ The remaining slope of 0.12 mV/mV at ss_cold is not explained yet; a residue of 
 settling from frame A's output would give it, and the offset_systematic row stays in
 ``signoff/pending`` with these figures.
 
+
+Attempt 3: C2c switched at both plates, tried and withdrawn
+-----------------------------------------------------------
+
+What was read. Copies of the deck that ``signoff sim signoff/mi_channel.toml offset --corner
+ss_cold --samples 0`` wrote, with the search held at a difference of zero (``s_first = 0``)
+and run by ngspice alone, saved C2c's switched top plates and the outputs through frames A and
+B. In frame B's HOLD the outputs move by frame A's whole swing (OUT_N from 990 to 774 mV and
+OUT_P from 590 to 773 mV at 100 mV of coil level), and C2c's floating top plates follow them
+(c2p from 454 to 240 mV, c2n from 454 to 616 mV). C2c's switches to the summing nodes then
+close in AMP from a level that grows with the coil level. The HOLD residue on C0 was also
+read: 1.1 mV at the end of frame B's HOLD against 0.4 mV in frame A, at 100 mV of level.
+
+What was tried, each in the same copies at ss_cold and in copies of the tt deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - COMP's input at 100 mV against 0 mV, tt
+     - The same, ss_cold
+   * - None (the design as it stands)
+     - -2.1 against -2.8 mV (0.007 mV/mV)
+     - +4.5 against -4.4 mV (0.089 mV/mV)
+   * - C2c also switched at its output-side plates (gates of W 40/70 um on C2c's enable), so it
+       floats whole in HOLD, with the reset across its plates
+     - -12.6 against -2.5 mV (-0.10 mV/mV)
+     - -3.2 against -3.5 mV (0.003 mV/mV)
+   * - The same with the output-side gates opening three inverter delays after the top-plate
+       gates
+     - -1.2 against -2.9 mV (0.018 mV/mV)
+     - +4.4 against -3.8 mV (0.082 mV/mV)
+
+With C2c switched at both plates, ``signoff sim signoff/mi_channel.toml offset --corner C
+--samples 0`` gave +5.5, +1.5 and +7.5 mV at tt, ss_cold and ff_hot, against +0.5, -1.5 and
++0.5 mV for the design as it stands. The phase margins at ss_cold (``opamp_ac``) and the noise
+at ff_hot (291.3 uV) still met their rows.
+
+The slope follows the order in which C2c's gates move charge at the start of HOLD, and that
+order shifts with the corner, so no change of this kind removed it at both corners. The change
+was withdrawn, and the design is the one of attempt 2. Its figures stand as the best: a
+nominal offset of +0.75, -1.75 and +0.75 mV at tt, ss_cold and ff_hot, and a frame gain
+difference of 0.12 mV at COMP for each mV of coil level at ss_cold (0.09 mV/mV in the held
+copies above). offset_systematic stays in ``signoff/pending`` after these three attempts.

@@ -141,3 +141,16 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(blocks.BlockError, match="SIGNOFF_DIR"):
         blocks.environment("SIGNOFF_DIR")
+
+
+def test_ngspice_gives_its_exit_code_and_cpu(tmp_path):
+    print("running ngspice on a small RC deck and on a broken one")
+    deck = tmp_path / "rc.spice"
+    deck.write_text("RC\nv1 in 0 1\nr1 in out 1k\nc1 out 0 1p\n.control\ntran 1n 10n\nprint v(out)[10]\n.endc\n.end\n")
+    code, cpu = blocks.ngspice(deck, tmp_path, tmp_path / "rc.log")
+    assert code == 0 and cpu >= 0
+    assert blocks.ngspice_errors((tmp_path / "rc.log").read_text()) == []
+    broken = tmp_path / "broken.spice"
+    broken.write_text("Broken\nr1 in out\n.control\ntran 1n 10n\n.endc\n.end\n")
+    blocks.ngspice(broken, tmp_path, tmp_path / "broken.log")
+    assert blocks.ngspice_errors((tmp_path / "broken.log").read_text())
