@@ -23,9 +23,12 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
      - high
      - One sign chain for circuit, logic and search. Frame A samples tap k with POL
        low, frame B tap k+1 with POL high, and COMP = 1 means the samples still rise.
-     - ``tests/test_search.py`` runs ``rtl/mi_logic.sv`` in Icarus and the Python rule
-       on the cases in ``tests/cases/search`` (tap 2, tap 0, tap 15 with CAL_FAIL,
-       tap 14). The channel bench's calibration rows.
+     - The logic bench runs ``rtl/mi_logic.sv`` in Icarus against the model's search on
+       the sequences of this row (51, 87, 100 and 91 mV give tap 2; a peak at tap 0 gives
+       tap 0 with CAL_FAIL; rising samples give tap 15 with CAL_FAIL; a peak at tap 14)
+       and on 240 seeded rings, and checks POL, RST2 and STROBE in each frame (row
+       logic_bench). ``tests/test_search.py`` runs the same cases. The channel bench's
+       calibration rows.
    * - R2
      - CDS freezes kT/C of C0 and the op-amp's noise in every HOLD, which a
        four-term estimate left out.
@@ -69,10 +72,10 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
    * - R7
      - The model's chosen tap needed a transistor search that no short bench had.
      - medium
-     - One channel command bench runs the sweep, the search and, once it exists, the
-       model.
-     - Rows model_amplitude and model_tap. The model is not built yet, so both stand
-       in ``signoff/pending``.
+     - One channel command bench runs the sweep and the search, and beside them the
+       block decks that give the model its parameters at the same corner, then the model.
+     - Rows model_amplitude and model_tap, and the stretch row
+       model_calibration_success.
    * - R8
      - ``at`` sweeps replaced the typical point, so 1.8 V and 27 C were never run.
      - medium
@@ -112,10 +115,9 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
    * - S3
      - ``power_mw`` left out the logic, and a 3 ohm driver alone costs about 0.94 mW.
      - medium
-     - ``power_mw`` adds the logic's 40 uW budget until the flow reports its power, and
-       the driver's last stage is sized near 1 ohm.
-     - Row supply_power. The flow's power report is not built yet and stands in
-       ``signoff/pending``.
+     - ``power_mw`` adds the logic's power from the flow's report (the worse of its slow
+       and fast corners), and the driver's last stage is sized near 1 ohm.
+     - Row supply_power.
    * - D1
      - At ss, 1.62 V and 0 C the mid-rail sampling gates had 290 to 430 ohm, C1
        tracked the coil 0.75 to 0.9 ns late, and calibration kept a tap 1.13 taps from
@@ -137,8 +139,9 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
      - A head with no ring ended calibrated at tap 0 with no flag.
      - medium
      - The logic sets CAL_FAIL when the first decision is 0.
-     - Not built yet. It belongs to the logic's rework and stands in
-       ``signoff/pending``.
+     - The logic bench's no-ring cases (every sample 0 mV, at offsets of -1 and +1 mV)
+       and its case with the peak at tap 0, which now expects tap 0 with CAL_FAIL (row
+       logic_bench).
    * - D4
      - The offset bench's operating point converged only by ngspice's transient
        fallback.
@@ -180,7 +183,10 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
    * - T4
      - A fault caught through the channel bench would rerun it at every corner.
      - high
-     - Every fault aims at a short bench or at LVS. The channel bench is listed first,
-       its largest step is 2.5 ns, and its transient stops three frames after CAL_DONE.
+     - Every fault aims at a short bench or at LVS. The fault that moves a figure of the
+       model, an inverted wire driver, is caught by the model bench (the block decks and
+       the model, about a minute) on the project's row model_peak. The channel bench is
+       listed first, its largest step is 2.5 ns, and its transient stops three frames after
+       CAL_DONE.
      - The whole CI time in ``runs/cpu_time.rst``.
 

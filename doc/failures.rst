@@ -218,3 +218,36 @@ Channel bench's samples against its step
    The samples carry that much of the simulator's own edge-timing noise, so the 0.1 mV
    agreement aimed for is not reached at any step (``runs/channel_step.rst``).
 
+
+Model
+-----
+
+Model's sampled amplitude 7 % high
+   The first model took the sample as C1's voltage at the tap's instant and read 105.5 mV
+   at tap 2 at tt, where the transistors held 98.6 mV. Once SMPL has fallen, C1's reference
+   plate floats while the coil plate still follows the coil until HOLD, so the plate's own
+   capacitance takes about 6.6 % of every later move. The front-end deck now runs a whole
+   frame with SMPL and HOLD at their channel times, fits that share and the pedestal that no
+   tap changes, and the model holds 0.934 of C1's voltage plus the pedestal (0.43 % from the
+   transistors at tap 2, ``signoff sim signoff/mi_channel.toml channel --corner tt``).
+
+Model's ring peak 37 ps early
+   Timed from the wire current's mid-point, the model's ring peaked 4.683 ns after the edge
+   and the coil's pins 4.720 ns after it. The wire current settles through its 0.15 ns L/R
+   tail, so the centroid of dI/dt lies after the mid-point, and the coil resistance with C1
+   delays the pins. The model's ramp is centred on the centroid, and the pins follow the
+   resonator through a pole of the lag that the front-end deck reads (4.7198 ns).
+
+Front-end deck stopped at HOLD
+   With a largest step of 20 ps the front-end deck stopped at HOLD's edge with "timestep too
+   small", although 1 Gohm paths held every floating plate. A largest step of 10 ps runs
+   through at every corner.
+
+Detector
+--------
+
+C2c switched at both plates
+   Floating C2c whole in HOLD removed the frame gain difference at ss_cold, but made one
+   of -0.10 mV/mV at tt and raised the nominal offset to +5.5 mV at tt and +7.5 mV at
+   ff_hot. Opening the output-side gates later brought the ss_cold difference back. The
+   change was withdrawn (``runs/detector_offset.rst``, attempt 3).
