@@ -12,16 +12,19 @@ CHANNEL_SIM := build/signoff/mi_channel.sim.channel/spec
 RUN := build/signoff/mi_channel/spec
 PY_PACKAGES := "numpy>=2.0" "matplotlib>=3.8" "pytest>=8"
 
-.PHONY: all deps netlist rtl layout flow build channel signoff crossings plots plots-layout pytest pending test clean
+.PHONY: all base deps netlist rtl layout flow build channel signoff crossings plots plots-layout pytest pending test clean
 
 all: build
 
-build: deps netlist rtl layout flow
+build: base flow
+
+# Everything but the logic's flow, which only the channel's configuration reads
+base: deps netlist rtl layout
 
 # Install the Python packages that the benches, plots and tests import, where they are missing
 deps:
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || { \
-	  echo "installing $(PY_PACKAGES)"; \
+	  echo "deps: installing NumPy, Matplotlib and pytest with pip"; \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES); }
 
 # Netlist leaf cells
@@ -92,15 +95,17 @@ plots: deps
 
 # Sign off every configuration side by side
 # Each run writes its own log, printed whole once all have ended, so a short configuration does
-# not queue behind the channel bench.
+# not queue behind the channel bench. The channel's configuration first builds the logic's flow,
+# which it reads, while the drawn cells' configurations run beside the flow.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: build
+signoff: base
 	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  prepare=true; [ "$$name" = mi_channel ] && prepare="$(MAKE) --no-print-directory flow"; \
 	  echo "signoff run $$config, log in build/logs/$$name.log"; \
-	  ( signoff run $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status ) & \
+	  ( { $$prepare && signoff run $$config; } >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status ) & \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -109,14 +114,17 @@ signoff: build
 	  [ "$$status" = 0 ] || { echo "signoff run $$config ended with status $$status"; failed=1; }; \
 	done; exit $$failed
 
-pytest: build
+pytest: base
 	$(PYTHON) -m pytest -v
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: build signoff pytest pending
+# Run pytest beside the sign-off runs, since it needs none of their results
+test: base
+	@$(MAKE) --no-print-directory -j2 signoff pytest
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

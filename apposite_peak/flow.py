@@ -21,8 +21,6 @@ ASYNCHRONOUS_INPUTS = {"RST_N"}
 # A slack this large means that no path was timed
 NO_PATH_NS = 1e6
 
-TIMEOUT_S = 300
-
 TIMING_TCL = """\
 if {{[catch {{
     foreach liberty {{{liberty}}} {{ read_liberty $liberty }}
@@ -252,11 +250,9 @@ def time_corner(folder, corner, liberty, root):
     try:
         with open(log, "w") as output:
             done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
-                                  cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+                                  cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise FlowError("openroad is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"openroad timed out after {TIMEOUT_S} s at the {corner} corner; see {log}") from None
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if "[ERROR" in line or "[WARNING STA" in line
               or line.startswith("timing failed")]
