@@ -184,6 +184,14 @@ class Search:
     decisions: list
 
 
+def held_difference_mv(samples, tap, gain, offset_mv=0.0):
+    """What the calibration amplifier holds for COMP after the pair (tap, tap + 1), referred to its output.
+
+    G (Vs(k+1) - Vs(k)) less the detector's threshold carried to the output.
+    """
+    return gain * (samples[tap + 1] - samples[tap] - offset_mv)
+
+
 def decide(samples, tap, offset_mv=0.0, noise_mv=0.0):
     """COMP after the pair (tap, tap + 1): 1 while Vs(k+1) - Vs(k) lies above the detector's threshold."""
     return bool(samples[tap + 1] - samples[tap] + noise_mv > offset_mv)

@@ -35,6 +35,9 @@ def predict(head, corner, runs=1000):
     peak_time, peak_value = model.ring_peak(head, corner)
     for tap, value in enumerate(samples):
         print(f"model tap {tap:2d}: sample {value:8.2f} mV")
+    for pair, comp in enumerate(found.decisions):
+        held = model.held_difference_mv(samples, pair, corner.gain, corner.offset_mv)
+        print(f"model pair {pair}: taps {pair} and {pair + 1}, {held:8.2f} mV at the op-amp's output, COMP {int(comp)}")
     print(f"model coil peak {(peak_time - corner.wire_rise / 2) * 1e9:.3f} ns after the centroid of the wire current's edge, "
           f"{peak_value * 1e3:.2f} mV")
     return {

@@ -190,3 +190,10 @@ def test_bad_corner_fails(change, message):
     print(f"building a corner that should fail with {message!r}")
     with pytest.raises(model.ModelError, match=message):
         corner(**change)
+
+
+def test_held_difference_carries_the_gain_and_the_threshold():
+    print("a 10 mV rise at G = 4 with a +2 mV threshold holds 32 mV")
+    samples = [0, 10] + [0] * 14
+    assert model.held_difference_mv(samples, 0, 4.0, 2.0) == pytest.approx(32.0)
+    assert model.held_difference_mv(samples, 1, 4.0, 2.0) == pytest.approx(-48.0)
