@@ -85,14 +85,18 @@ def calibration_plot(run, png):
     vdd = float(np.max(table["fire"]))
     if vdd < 1.0:
         raise PlotError(f"{run}: FIRE never rises above 1 V")
-    tap = sum((table[f"tap{bit}"] > vdd / 2).astype(int) << bit for bit in range(4))
+    # Read TAP once a frame, just after FIRE, where its bits have settled
+    starts = waves.crossings(time, table["fire"], vdd / 2, "rise")
+    if starts.size < 2:
+        raise PlotError(f"{run}: fewer than two frames")
+    tap = [channel.read_tap(table, start + 1e-9, vdd) for start in starts]
     comp = table["comp"] > vdd / 2
     done = table["done"] > vdd / 2
     calibrating = table["ce"] > vdd / 2
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
                                          gridspec_kw={"height_ratios": [3, 1]})
-    top.step(time * 1e6, tap, where="post", color="tab:blue")
+    top.step(starts * 1e6, tap, where="post", color="tab:blue")
     top.fill_between(time * 1e6, 0, 15.5, where=calibrating, step="post", color="tab:green", alpha=0.12,
                      label="CE (search)")
     if done.any():
