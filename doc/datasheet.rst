@@ -8,11 +8,13 @@ clock and a 10 uA bias current, and release RST_N. After a wait of 24 frames (12
 the search runs, and CAL_DONE rises with the chosen tap on TAP[3:0].
 
 Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by ``make
-test`` in ``bash .ci/run`` on a fresh clone of commit 6f36caa, with the op-amp, comparator
-and capacitor bank simulated from their
-extracted layouts and every other block from its schematic with junction areas and
-estimated wire loads. The noise figure is an estimate from ``.noise``. A figure marked
-*model* would come from the Python model, which is not built yet.
+test`` in ``bash .ci/run`` on a fresh clone of commit 81a9f52. The op-amp, comparator and
+capacitor bank are simulated from their extracted layouts, and every other block from its
+schematic with junction areas and estimated wire loads. The noise figure is an estimate
+from ``.noise``. Figures marked *model* come from the Python model, whose parameters come
+from block decks run at the same corner, and figures marked *logic* from the RTL in Icarus or
+from the logic's OpenROAD flow. The plots were drawn by ``make plots`` from the same run's
+folders.
 
 Pins
 ----
@@ -47,9 +49,12 @@ Pins
    * - COIL_P, COIL_N
      - input
      - Coil of the MI head, held at VCML = VDD/4 through 20 kohm each
-   * - TAP[3:0], CAL_DONE, CAL_FAIL
+   * - TAP[3:0]
      - output
-     - Tap in use, search finished, search ended at tap 15 without a peak
+     - Tap in use
+   * - CAL_DONE, CAL_FAIL
+     - output
+     - Search finished, and search ended without a peak (see below)
    * - VOUT_P, VOUT_N
      - output
      - Op-amp buffer outputs, about 0.5 V above VDD/2, for at most 50 fF each
@@ -70,6 +75,9 @@ Operating conditions
      - 16 MHz, which gives a 500 ns frame and a 2 MHz wire pulse
    * - Bias IBIAS
      - 10 uA into the pin
+   * - Head
+     - 33 ohm and 5 nH of wire, a coil resonance near 50 MHz with a Q near 4, 40 ohm of
+       coil resistance, about 100 mV of ring for a 50 mA edge
    * - Corners simulated
      - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V,
        70 C, low R and C)
@@ -83,23 +91,56 @@ track the coil until the selected tap's edge ends SMPL, which is the sampling in
 HOLD (mid-s1 to s2) stores the op-amp's offset on C0, AMP (mid-s3 to s5) moves the sample
 from C1 into C2, or into C2c during calibration, and the comparator is strobed at the
 start of s6 in the second frame of a calibration pair. The op-amp's CMCLK, high from s2
-until HOLD's feedback switches open at the end of HOLD, clocks its common-mode feedback and adds
-its HOLD compensation, so the noise that HOLD leaves on C0 is that of a slower loop. The
-sampler makes it from the logic's CMCLK (s2 to mid-s3) and the enable of those switches, so
-the compensation opens with them and stores the same HOLD level in every frame.
+until HOLD's feedback switches open at the end of HOLD, clocks its common-mode feedback and
+adds its HOLD compensation, so the noise that HOLD leaves on C0 is that of a slower loop.
 
 The coil, the C1 plates and the summing nodes sit at VCML = VDD/4, which the op-amp's
 divider makes. There the NMOS sampling gates have about 0.8 V of overdrive even at 1.62 V
 and 0 C, so C1 tracks the coil within 0.1 ns at every corner. The op-amp's PMOS follower
 outputs drive the comparator and the VOUT pins, outside every feedback loop.
 
-During calibration, frame A samples tap k with POL low after C2c is reset, and frame B
-samples tap k+1 with POL high. The op-amp then holds G (Vs(k+1) - Vs(k)) with G = 4, and
-COMP is 1 while the samples still rise. The search steps k up from 0 and keeps k at the
-first COMP of 0. If COMP never falls, tap 15 is kept and CAL_FAIL is set.
+Calibration
+~~~~~~~~~~~
 
-While MANUAL is high outside the search, TAP_SET selects the tap, which is how the tap
-sweep below was taken.
+After RST_N is released the channel waits 24 frames for its bias and common-mode loops.
+Then CE turns the op-amp into the calibration amplifier, and each search step takes a pair
+of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap
+k+1 with POL high. The op-amp then holds G (Vs(k+1) - Vs(k)) with G = 4, and COMP is 1
+while the samples still rise. The search steps k up from 0 and keeps k at the first COMP of
+0. CAL_DONE then rises, and TAP holds the result for as long as RST_N stays high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decisions
+     - TAP
+     - CAL_FAIL
+     - Meaning
+   * - 1 up to k, then 0
+     - k
+     - 0
+     - The samples peak at tap k
+   * - 0 at k = 0
+     - 0
+     - 1
+     - No rise was seen: tap 0 opens at least a tap before any peak, so the head gives no
+       ring (a shorted or open coil, or no field)
+   * - 1 up to k = 14
+     - 15
+     - 1
+     - No fall was seen within the line
+
+The calibration trace below shows TAP and COMP through the sweep and the search in the
+channel bench at tt. The search keeps tap 2 after three pairs.
+
+.. image:: calibration_tt.png
+
+Manual taps
+~~~~~~~~~~~
+
+While MANUAL is high outside the search, TAP_SET selects the tap, which is how the sweeps
+below were taken. MANUAL does not disturb a search that is running, and after CAL_DONE TAP
+follows TAP_SET while MANUAL is high and returns to the calibrated tap when it falls.
 
 Performance
 -----------
@@ -112,76 +153,253 @@ Performance
      - tt
      - ss_cold
      - ff_hot
+     - Source
    * - Calibrated tap from the coil voltage's peak
      - at most 1 tap
      - 0.15
      - 0.15
      - 0.06
+     - transistors
    * - Calibrated tap from the sweep's peak
      - at most 1 tap
      - 0
      - 0
      - 0
+     - transistors
    * - Sampled amplitude's lag behind the coil voltage
      - at most 0.3 ns
      - 0.065
      - 0.087
      - 0.054
+     - transistors
    * - Tap 0 ahead of the coil voltage's peak
      - at least 1 tap
      - 2.14
      - 1.83
      - 2.02
+     - transistors
    * - Tap step over 1.62 to 1.98 V and 0 to 70 C
      - 1.0 to 2.0 ns
      - 1.29 to 1.50
      - 1.34 to 1.50
      - 1.28 to 1.52
+     - transistors
+   * - Tap step, 10 fixed-seed mismatch samples
+     - 1.0 to 2.0 ns
+     - 1.22 to 1.63
+     - 
+     - 
+     - transistors
    * - Op-amp phase margin, worst loop
      - at least 55 deg
      - 70.6
      - 67.2
      - 75.6
+     - transistors
    * - Common-mode loop phase margin
      - at least 55 deg
      - 97.7
      - 96.4
      - 98.9
+     - transistors
    * - AMP settling at the end of the window
      - at least 99.5 %
      - 99.99
      - 99.91
      - 100.00
+     - transistors
    * - Bias start-up
      - at most 10 us
      - 4.1
      - 8.1
      - 3.1
+     - transistors
    * - Detector offset, sigma of 30 samples
      - at most 3 mV
      - 1.63
      - 1.44
      - 1.83
+     - transistors
    * - Detector noise, estimate from ``.noise``
      - at most 300 uVrms
      - 256
      - 237
      - 290
+     - transistors
+   * - Supply power, wire excluded, logic included
+     - at most 1.5 mW
+     - 1.31
+     - 
+     - 
+     - transistors and logic
+   * - Model's sampled amplitude at its tap against the transistors'
+     - at most 5 %
+     - 0.43
+     - 0.12
+     - 0.23
+     - model
+   * - Model's tap against the transistors' calibrated tap
+     - at most 1 tap
+     - 0
+     - 0
+     - 0
+     - model
+   * - Model's tap from its own coil peak, block decks only
+     - at most 1 tap
+     - 0.11
+     - 
+     - 
+     - model
+   * - Calibration success over 1,000 model runs, 10 % f_res spread (stretch)
+     - at least 99 %
+     - 100
+     - 99.5
+     - 100
+     - model
+   * - Logic bench failures against the model
+     - 0
+     - 0
+     - 
+     - 
+     - logic
+   * - Unknown logic outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - logic
+   * - Logic setup and hold slack, slow and fast libraries, 5 % derate
+     - at least 0 ns
+     - 2.25, 0.111
+     - 
+     - 
+     - logic
+   * - Logic routing and DRC violations
+     - 0
+     - 0
+     - 
+     - 
+     - logic
 
-The channel bench gives the first four rows, the taps bench the step, the opamp_ac
-bench the margins, the settling bench the AMP settling, the startup bench the start-up time
-(the worse of a 1 us supply ramp and a start from the bias's zero-current state, sampled
-once a frame), and the offset and noise benches the detector rows. The offset bench finds
-each sample's threshold within 0.5 mV by five decisions of a successive approximation.
+The channel bench gives the calibration, lag, power and model comparison rows, the taps
+bench the step, the opamp_ac bench the margins, the settling bench the AMP settling, the
+startup bench the start-up time (the worse of a 1 us supply ramp and a start from the bias's
+zero-current state, sampled once a frame), the offset and noise benches the detector rows,
+the model bench the model's own tap, the logic bench the logic rows and the flow bench the
+slack and routing. The offset bench finds each sample's threshold within 0.5 mV by five
+decisions of a successive approximation.
 
 Tap sweep
 ---------
 
-.. image:: sweep_tt.png
+.. image:: sweep.png
 
 The channel bench sweeps all 16 taps under MANUAL during the wait and then runs the
-search. The sampled amplitude peaks at the tap nearest the coil voltage's peak, and the
-search keeps that tap. The plot is from ``make channel`` at tt.
+search. Dots are the transistors' held samples, lines the model's, squares the calibrated
+taps and dotted lines the coil voltage's peak at each corner. The sampled amplitude peaks at
+the tap nearest the coil voltage's peak, and the search keeps that tap at every corner.
+
+Detector offset and noise
+-------------------------
+
+.. image:: offset.png
+
+Each dot is one fixed-seed mismatch sample of the offset bench, the signed difference
+Vs(k+1) - Vs(k) at which COMP flips. Without mismatch the threshold is +0.5, -1.5 and
++0.5 mV at tt, ss_cold and ff_hot with the five decisions of this bench.
+
+.. image:: noise.png
+
+The noise is an estimate: ngspice has no periodic noise analysis, so each phase that
+leaves noise on a capacitor gets its own ``.noise`` run, referred to the channel input. HOLD
+dominates, as the op-amp's noise frozen on C0 reaches the input through AMP's noise gain.
+
+Model
+-----
+
+``apposite_peak/model.py`` holds the channel's equations: the head's damped ring driven by
+the wire current's ramp, the coil pins and C1 following it through the measured lags, the
+share of later coil moves that C1's floating reference plate takes until HOLD, tap
+quantization at the measured tap instants, the detector's threshold and noise for each
+decision, the delay line's jitter, and the search decision by decision. Each parameter comes
+from a block deck run at the same corner inside the bench, and the bench prints it with the
+deck's name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block deck
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Wire current's step
+     - ``benches/frontend.spice``
+     - 52.9 mA
+     - 47.3 mA
+     - 58.5 mA
+   * - Wire edge, centroid of dI/dt after FIRE
+     - ``benches/frontend.spice``
+     - 0.479 ns
+     - 0.608 ns
+     - 0.407 ns
+   * - Coil pins' lag, C1's lag
+     - ``benches/frontend.spice``
+     - 37, 64 ps
+     - 41, 84 ps
+     - 33, 53 ps
+   * - Held share of C1's voltage
+     - ``benches/frontend.spice``
+     - 0.934
+     - 0.938
+     - 0.928
+   * - Calibration gain C1/C2c
+     - ``benches/cap_ratio.spice``
+     - 3.987
+     - 3.989
+     - 3.986
+   * - Detector threshold without mismatch
+     - ``benches/offset.spice``
+     - +0.5 mV
+     - -1.5 mV
+     - +0.5 mV
+   * - Detector noise
+     - ``benches/noise.spice``
+     - 256 uV
+     - 237 uV
+     - 290 uV
+   * - One delay stage's jitter, estimate from ``.noise``
+     - ``benches/jitter.spice``
+     - 0.27 ps
+     - 0.17 ps
+     - 4.9 ps
+   * - SMPL's fall after FIRE, taps 0 and 15
+     - ``benches/taps.spice``
+     - 2.24, 23.07 ns
+     - 2.71, 24.36 ns
+     - 2.11, 24.42 ns
+
+The success rate draws f_res evenly within 10 % of 50 MHz for each of 1,000 seeded runs,
+with the detector's threshold spread by the specification's 3 mV sigma around the corner's
+own, a noise draw for each decision and jitter on each tap instant. A run succeeds when it
+ends within one tap of its ring's peak without CAL_FAIL.
+
+Logic
+-----
+
+``rtl/mi_logic.sv`` is the frame sequencer and the search. The logic bench runs it in
+Icarus against the model: the design review's sign-chain sequences, a peak at tap 14, no
+ring at all, and 240 rings with seeded f_res, threshold and noise, half of them with RST_N
+pulsed during the search and half with MANUAL and TAP_SET changed during it. It checks each
+tap, flag, decision and frame count against the model and POL, RST2 and STROBE in every
+frame. Its reset test counts the outputs that are unknown from power-up, while reset is held
+and for four frames after its release.
+
+The flow takes the logic through OpenROAD-flow-scripts on sky130hd with the slow (ss,
+1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 % derate, on a die of 54.6 by
+54.6 um. The flow bench times the routed design with one library loaded at a time. The
+logic takes 0.049 mW at 16 MHz by the flow's power report (the fast library, OpenSTA's
+default switching activity), which the supply power includes.
 
 Drawn cells
 -----------
@@ -222,20 +440,21 @@ VSS shields between summing-node and output wires.
 Power
 -----
 
-At tt the channel draws 1.26 mW from VDD and VDD_DRV once the wire's own dissipation is
-taken off, averaged over whole frames after calibration in the channel bench. The budget's
-40 uW for the logic is added to that, which gives the judged 1.30 mW against 1.5 mW. The
-op-amp with its bias, CMFB and buffer takes 439 uA at tt in the startup bench. The wire
-driver's last stage is sized for a pull-up resistance near 1 ohm, because its conduction
-loss during the 62.5 ns pulse counts in this figure and the wire's does not.
+At tt the channel draws 1.264 mW from VDD and VDD_DRV once the wire's own dissipation is
+taken off, averaged over whole frames after calibration in the channel bench. The logic's
+0.049 mW from the flow's power report is added to that, which gives the judged 1.313 mW
+against 1.5 mW. The wire driver's last stage is sized for a pull-up resistance near 1 ohm,
+because its conduction loss during the 62.5 ns pulse counts in this figure and the wire's
+does not.
 
 Limitations
 -----------
 
-Without mismatch the detector's offset was +0.75, -1.75 and +0.75 mV at tt, ss_cold and
-ff_hot in runs of the offset bench with six decisions, and the two frames of a pair still
-differ in gain by about 3 % at ss_cold. The following are not built yet and are listed in
-``signoff/pending``: the Python model and its rows, the logic's self-checking bench and
-reset test, its OpenROAD flow, the flag for a head that gives no ring, and the planted faults
-of the logic and the model. Until the flow reports the logic's power, the supply power adds
-the budget's 40 uW for it.
+Without mismatch the detector's threshold is +0.75, -1.75 and +0.75 mV at tt, ss_cold and
+ff_hot in runs of the offset bench with six decisions, and at ss_cold the two frames of a
+pair differ in gain by 0.12 mV at COMP for each mV of coil level. Three attempts at it are
+recorded in ``runs/detector_offset.rst``. The channel bench takes about 20 minutes of CPU a
+corner, over the 15 minutes that the architecture budgets, and an offset sample about 52 s
+against 20 s (``runs/cpu_time.rst``). Both stand in ``signoff/pending``. The logic's reset
+is asynchronous and has no synchroniser, so its release is not timed; RST_N must be
+released away from a CLK edge.

@@ -251,3 +251,16 @@ C2c switched at both plates
    of -0.10 mV/mV at tt and raised the nominal offset to +5.5 mV at tt and +7.5 mV at
    ff_hot. Opening the output-side gates later brought the ss_cold difference back. The
    change was withdrawn (``runs/detector_offset.rst``, attempt 3).
+
+Channel and benches, continued
+------------------------------
+
+Whole CI over its 30 minutes, again
+   With the model, the logic bench and the flow, ``make test`` took 1868 s (31.1 minutes)
+   on a fresh clone of commit 140b69f. The flow (170 s) ran ahead of every configuration, and
+   the channel's configuration was bound by CPU: besides the three channel transients its
+   benches needed about 120 CPU-minutes, the block decks of the channel and model benches
+   among them, so the taps and model runs ended 1.5 minutes after the channel runs. The
+   flow now runs at the start of the channel's configuration, beside the drawn cells'
+   configurations and pytest, and the model bench's own row is judged at tt alone, which
+   also shortens its planted fault.

@@ -2,7 +2,7 @@
 
 apposite-peak is the peak-sampling read-out channel for the magnetoimpedance (MI) head of an implantable magnetomyography chip, designed on SKY130 at 1.8 V. A current edge excites the head's wire, and a transmission gate samples the damped ring that the coil picks up. One tap of a 16-stage delay line times the sample. At power-on the channel finds, by itself, the tap nearest the peak of the induced voltage. The technique is the automatic loop-gain enhancement of *An Automatic Loop Gain Enhancement Technique in Magnetoimpedance-Based Magnetometer* (Akita et al., IEEE Journal of Solid-State Circuits, 2022), Section II-C. With the field held constant, the amplifier holds the difference between the samples at successive taps, the comparator gives its sign, and the search steps the tap from zero until that sign first turns negative.
 
-Every analog block is a transistor-level design on the kit's devices, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The zero-crossing detector (the op-amp with its bias, common-mode feedback and output buffer, the comparator and the capacitor bank) is drawn, and every bench simulates its extracted layout. The sampled side of the channel (the coil, the C1 plates and the summing nodes) sits at VCML = VDD/4, where the sampling gates keep their overdrive at the slow corner.
+Every analog block is a transistor-level design on the kit's devices, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator and goes through the kit's stock OpenROAD flow on sky130hd. A Python model of the channel, whose parameters come from block simulations at each corner, predicts the sampled amplitude and the calibrated tap and is compared with the transistors. The zero-crossing detector (the op-amp with its bias, common-mode feedback and output buffer, the comparator and the capacitor bank) is drawn, and every bench simulates its extracted layout. The sampled side of the channel (the coil, the C1 plates and the summing nodes) sits at VCML = VDD/4, where the sampling gates keep their overdrive at the slow corner.
 
 ## Block diagram
 
@@ -20,27 +20,35 @@ The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns
 
 ## Results
 
-Every figure here comes from one run of `make test` on a fresh clone of commit 6f36caa (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Each figure names the bench of that run that printed it. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner.
+Every figure here comes from one run of `make test` on a fresh clone of commit 81a9f52 (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner. The source column says whether a figure comes from transistors (with the extracted detector), from the model or from the logic.
 
-| Specification row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.15 | 0.15 | 0.06 | channel | met |
-| Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 0 | 0 | channel | met |
-| Sampled amplitude's lag behind the coil voltage (`sample_lag_ns`, the project's own row) | at most 0.3 ns | 0.065 | 0.087 | 0.054 | channel | met |
-| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.14 | 1.83 | 2.02 | channel | met |
-| Supply power, wire excluded, logic's 40 uW budget added (`power_mw`) | at most 1.5 mW at tt | 1.30 | | | channel | met |
-| Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.29 to 1.50 | 1.34 to 1.50 | 1.28 to 1.52 | taps | met |
-| Tap step, 10 fixed-seed mismatch samples (the project's own row) | 1.0 to 2.0 ns | 1.22 to 1.63 | | | taps | met |
-| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | met |
-| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | met |
-| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 97.7 | 96.4 | 98.9 | opamp_ac | met |
-| AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.91 | 100.00 | settling | met |
-| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 8.1 | 3.1 | startup | met |
-| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.63 | 1.44 | 1.83 | offset | met |
-| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 256 | 237 | 290 | noise | met |
-| Model against transistors | 5 %, 1 tap | | | | channel | the model is not built yet |
+| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.15 | 0.15 | 0.06 | channel | transistors |
+| Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 0 | 0 | channel | transistors |
+| Supply power, wire excluded, the logic's 0.049 mW from the flow included (`power_mw`) | at most 1.5 mW at tt | 1.31 | | | channel | transistors and logic |
+| Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.29 to 1.50 | 1.34 to 1.50 | 1.28 to 1.52 | taps | transistors |
+| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | transistors |
+| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | transistors |
+| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 97.7 | 96.4 | 98.9 | opamp_ac | transistors |
+| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 8.1 | 3.1 | startup | transistors |
+| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.63 | 1.44 | 1.83 | offset | transistors |
+| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 256 | 237 | 290 | noise | transistors |
+| Model's sampled amplitude at its tap against the transistors' (`model_amplitude_error_pct`) | at most 5 % | 0.43 | 0.12 | 0.23 | channel | model |
+| Model's tap against the transistors' calibrated tap (`model_tap_diff`) | at most 1 tap | 0 | 0 | 0 | channel | model |
+| Calibration success over 1,000 model runs, 10 % f_res spread (`model_success_pct`, stretch) | at least 99 % | 100 | 99.5 | 100 | channel | model |
+| Logic bench failures against the model (`failures`) | 0 | 0 | | | logic | logic |
+| Unknown outputs after reset in Icarus (`reset_unknowns`) | 0 | 0 | | | logic | logic |
+| Setup slack, slow and fast libraries, 5 % derate (`setup_slack_ns`) | at least 0 ns | 2.25 | | | flow | logic |
+| Hold slack, slow and fast libraries, 5 % derate (`hold_slack_ns`) | at least 0 ns | 0.111 | | | flow | logic |
+| Routing and DRC violations (`route_violations`) | 0 | 0 | | | flow | logic |
+| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.14 | 1.83 | 2.02 | channel | transistors |
+| Sampled amplitude's lag behind the coil voltage (`sample_lag_ns`, the project's own row) | at most 0.3 ns | 0.065 | 0.087 | 0.054 | channel | transistors |
+| AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.91 | 100.00 | settling | transistors |
+| Tap step, 10 fixed-seed mismatch samples (the project's own row) | 1.0 to 2.0 ns | 1.22 to 1.63 | | | taps | transistors |
+| Model's tap against its own coil peak, block decks only (`peak_error_taps`, the project's own row) | at most 1 tap | 0.11 | | | model | model |
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge), and the search keeps tap 2. The offset bench finds each sample's threshold by five decisions of a successive approximation, within 0.5 mV. Without mismatch the detector's offset was +0.75, -1.75 and +0.75 mV at tt, ss_cold and ff_hot in runs of the bench with six decisions (`runs/detector_offset.rst`); before the HOLD compensation was made to open with HOLD's switches it was -6.6 mV at ss_cold. The rest of that systematic offset, a gain difference between the two frames of a pair, stands in `signoff/pending`.
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The model keeps the same tap from its block decks alone. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints; two rows of the project's own stand there after three recorded attempts each (`runs/release.rst`).
 
 The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
 
@@ -52,26 +60,35 @@ The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `
 
 ![Op-amp](doc/layout_ota.png) ![Comparator](doc/layout_comparator.png) ![Capacitor bank](doc/layout_cap_bank.png)
 
-The tap sweep and the calibrated tap at tt, from the channel bench of the same run (`make channel` redraws it):
+The tap sweep at each corner, with the model's samples and the calibrated taps, from the channel benches of the same run (`make plots` redraws it from the last `make test`):
 
-![Tap sweep at tt](doc/sweep_tt.png)
+![Tap sweep](doc/sweep.png)
 
-Rows that are not met yet, and every part of the specification not built yet, are listed with their reasons and best figures in `signoff/pending`, which `make test` prints. The blocks' shortest benches at the corner crossings are recorded in `runs/corner_crossings.rst`.
+`doc/datasheet.rst` is the user guide, with the calibration trace, the offset samples and the noise terms.
 
 ## Use
 
 Two commands cover the work:
 
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make channel` | Builds the netlists, the logic for d_cosim, the three layouts and the logic's OpenROAD flow, runs the channel bench at tt (a supply ramp, a 16-tap sweep under MANUAL during the 24-frame wait, then the power-on search, with the block decks and the model beside it), prints its figures and draws `build/plots/sweep_tt.png` and `build/plots/calibration_tt.png` | 29.6 minutes from a fresh clone with an empty HOME, beside a whole `make test` on the same cores (the flow takes about 3 minutes and the channel bench about 20 on their own) |
+| `make test` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` | 27.2 minutes in the last CI run (1632 s) |
+
+Both need, on the PATH: ngspice 45 with XSPICE, d_cosim and `vlnggen`, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD and Yosys, and `signoff`. They also need `PDK_ROOT` pointing at the folder that holds `sky130A`, OpenROAD-flow-scripts in `FLOW_HOME` (by default `/opt/orfs/flow`), and Python 3.11 with pip. Make installs NumPy, Matplotlib and pytest with pip where they are missing, and creates the `.xschem` folder that xschem needs in `HOME`, so both commands run with an empty `HOME` and nothing installed by hand. `make plots-layout` also needs `PYTHON_EXE`, a Python with the klayout module. `.ci/run` installs make and rsync with apt, checks the tools and runs `make test`.
+
+`signoff` is the sign-off tool that judges every bench against the specification's limits in `signoff/mi_channel.limits.toml`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+More targets are for designers:
+
 | Command | What it does |
 |---|---|
-| `make channel` | Builds the netlists and the logic, runs the channel bench at tt (a supply ramp, a 16-tap sweep under MANUAL during the 24-frame wait, then the power-on search), prints its figures and writes `doc/sweep_tt.png` |
-| `make test` | Builds everything from source (netlists, the logic and the three layouts), runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` |
+| `make flow` | Takes `rtl/mi_logic.sv` through OpenROAD-flow-scripts on sky130hd with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 % derate, into `build/flow/` (about 3 minutes). `make build` runs it, and again only when the RTL, `flow/config.mk` or `flow/mi_logic.sdc` changes |
+| `make plots` | Draws the datasheet's curves into `doc/` from the run folders of the last `make test` |
+| `make layout` | Draws the detector's cells into `build/layout/` |
+| `make crossings` | Runs the blocks' shortest benches at the corner crossings (about 15 minutes, outside CI) |
 
-`.ci/run` installs the packages that these need and runs `make test`.
-
-Two more targets are for designers: `make layout` draws the detector's cells into `build/layout/`, and `make crossings` runs the blocks' shortest benches at the corner crossings (about 15 minutes, outside CI).
-
-The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, and `signoff`. `signoff` is the sign-off tool that judges every bench against the specification's limits in `signoff/mi_channel.limits.toml`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` alone means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+Single benches run with `signoff sim signoff/mi_channel.toml BENCH --corner tt`. The `model` bench runs the block decks and the model alone in about a minute, the `logic` bench runs the logic against the model in Icarus in a few seconds, and the `flow` bench reads the flow's results in `build/flow/` (run `make flow` first).
 
 ## Ports
 
@@ -87,7 +104,8 @@ The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xsch
 | WIRE | output | Wire current to the MI head |
 | COIL_P, COIL_N | input | Coil of the MI head, held at VCML = VDD/4 through 20 kohm each |
 | TAP[3:0] | output | Tap in use |
-| CAL_DONE, CAL_FAIL | output | Search finished, and search ended at tap 15 without a peak |
+| CAL_DONE | output | Search finished |
+| CAL_FAIL | output | Set with CAL_DONE when the search saw no rise (first decision 0, tap 0 kept) or no fall (tap 15 kept) |
 | VOUT_P, VOUT_N | output | Op-amp buffer outputs, about 0.5 V above VDD/2 |
 
 ## Layout of the repository
@@ -99,9 +117,10 @@ The project needs these tools on the PATH: ngspice with XSPICE and d_cosim, xsch
 | `crossings/` | The corner-crossings configuration, run by `make crossings` |
 | `spice/` | Upper levels as SPICE: `delay_line`, `sampler`, `mi_channel` |
 | `rtl/` | `mi_logic.sv` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches and the MI head model, `mi_head.spice` |
-| `apposite_peak/` | Python measurements, the channel bench and plots |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, search cases and planted faults |
+| `flow/` | The logic's OpenROAD-flow-scripts configuration, its constraints and the script that runs it |
+| `benches/` | ngspice testbenches, the model's block decks, the logic's Icarus testbench and the MI head model, `mi_head.spice` |
+| `apposite_peak/` | The channel model, the channel, model, logic and flow benches, measurements and plots |
+| `signoff/` | The configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | Datasheet, design review, design failures and plots |
-| `runs/` | Records of CPU time and of attempts at missed limits |
+| `runs/` | Records of run times, the release run and attempts at missed limits |
