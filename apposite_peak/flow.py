@@ -1,11 +1,12 @@
 """Flow figures"""
 
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from . import blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = Path("build/flow/results/sky130hd/mi_logic/base")
@@ -270,16 +271,9 @@ def time_corner(folder, corner, liberty, root):
     return worst_slacks(text)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise FlowError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
         odb = ROOT / RESULTS / "6_final.odb"
         for path in (odb, ROOT / RESULTS / "6_final.spef"):
             if not path.is_file():
@@ -287,7 +281,7 @@ def main():
         check_fresh(ROOT, odb)
         corners = libraries(read(ROOT / LOGS / "6_report.log"))
 
-        # Time each corner in a session of its own
+        # Time each corner in an openroad run of its own
         setup, hold = {}, {}
         for corner in CORNERS:
             setup[corner], hold[corner] = time_corner(folder, corner, corners[corner], ROOT)
@@ -302,7 +296,7 @@ def main():
         print(f"flow: {drc} routing violations in 5_route_drc.rpt, {antenna} antenna nets in 5_2_route.log")
 
         power_corner, power = logic_power(ROOT)
-    except FlowError as error:
+    except (FlowError, blocks.BlockError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,6 @@
 """Logic bench"""
 
 import dataclasses
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import blocks, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "mi_logic.sv"
@@ -304,9 +303,7 @@ def run(folder, cases, rtl=RTL, testbench=TESTBENCH, on_line=None):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set; run this bench through signoff")
+        folder = blocks.environment("SIGNOFF_DIR")
         # Build the cases and the model's answers before the run
         cases = bench_cases()
         expected = {case.name: expect(case) for case in cases}
@@ -319,7 +316,7 @@ def main():
                     print(f"logic: {len(finished)} of {len(cases)} cases run", flush=True)
 
         outcome = run(folder, cases, on_line=progress)
-    except (BenchError, model.ModelError, ValueError, OSError) as error:
+    except (BenchError, blocks.BlockError, model.ModelError, ValueError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 

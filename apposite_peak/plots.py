@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import channel, waves  # noqa: E402
+from . import blocks, channel, waves  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
@@ -115,14 +115,10 @@ def calibration_plot(run, png):
 
 def printed_once(log, name):
     """The one value that a run's log prints as 'name = number'."""
-    text = Path(log).read_text(errors="replace")
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise PlotError(f"{log}: {name} is printed {len(found)} times, once expected")
     try:
-        return float(found[0])
-    except ValueError:
-        raise PlotError(f"{log}: {name} = {found[0]!r} is not a number") from None
+        return blocks.one(Path(log).read_text(errors="replace"), name)
+    except blocks.BlockError as error:
+        raise PlotError(f"{log}: {error}") from None
 
 
 def offset_samples(spec, corner):

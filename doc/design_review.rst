@@ -27,8 +27,8 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
        the sequences of this row (51, 87, 100 and 91 mV give tap 2; a peak at tap 0 gives
        tap 0 with CAL_FAIL; rising samples give tap 15 with CAL_FAIL; a peak at tap 14)
        and on 240 seeded rings, and checks POL, RST2 and STROBE in each frame (row
-       logic_bench). ``tests/test_search.py`` runs the same cases. The channel bench's
-       calibration rows.
+       logic_bench). ``tests/test_search.py`` checks that every case file has its answer
+       there. The channel bench's calibration rows.
    * - R2
      - CDS freezes kT/C of C0 and the op-amp's noise in every HOLD, which a
        four-term estimate left out.

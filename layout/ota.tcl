@@ -218,7 +218,7 @@ proc net_side {name} {
     return 0
 }
 
-# Geometry helpers
+# Geometry procedures
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }

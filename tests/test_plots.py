@@ -63,7 +63,7 @@ def test_noise_terms_are_read():
 
 
 def test_missing_noise_term_fails():
-    with pytest.raises(plots.PlotError, match="noise_amp_uv is printed 0 times"):
+    with pytest.raises(plots.PlotError, match="no value of noise_amp_uv"):
         plots.noise_terms(CASES / "noise_missing.log")
 
 
