@@ -14,10 +14,15 @@ cover. They are records, not timed tests. Unless a row says otherwise, each was 
      - Source
    * - Whole CI
      - 30 min on 8 cores
-     - 1632 s (27.2 min) for ``make test``, ending SIGNOFF PASS for every configuration: ota,
-       comparator, cap_bank and mi_channel
-     - ``bash .ci/run`` on a fresh clone of commit 81a9f52, with an empty HOME and CI=true;
+     - 1633 s (27.2 min) for ``make test``, ending SIGNOFF PASS for every configuration: ota,
+       comparator, cap_bank and mi_channel, with the same figures as the run of 81a9f52; the
+       channel's transient took 1187, 1141 and 1179 s of CPU at tt, ss_cold and ff_hot
+     - ``bash .ci/run`` on a fresh clone of commit 7a79d90, with an empty HOME and CI=true;
        its line "ci: make test took ... s"
+   * - Whole CI, the run that the README's and the datasheet's figures name
+     - 30 min on 8 cores
+     - 1632 s (27.2 min) for ``make test``, ending SIGNOFF PASS for every configuration
+     - ``bash .ci/run`` on a fresh clone of commit 81a9f52, with an empty HOME and CI=true
    * - Channel bench at tt, ss_cold and ff_hot
      - 15 min
      - 1206 s, 1173 s and 1200 s of ngspice CPU for the channel's transient (32 frames each),

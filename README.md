@@ -73,7 +73,7 @@ Two commands cover the work:
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make channel` | Builds the netlists, the logic for d_cosim, the three layouts and the logic's OpenROAD flow, runs the channel bench at tt (a supply ramp, a 16-tap sweep under MANUAL during the 24-frame wait, then the power-on search, with the block decks and the model beside it), prints its figures and draws `build/plots/sweep_tt.png` and `build/plots/calibration_tt.png` | 29.6 minutes from a fresh clone with an empty HOME, beside a whole `make test` on the same cores (the flow takes about 3 minutes and the channel bench about 20 on their own) |
-| `make test` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` | 27.2 minutes in the last CI run (1632 s) |
+| `make test` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` | 27.2 minutes (1633 s) in the CI run of commit 7a79d90 on a fresh clone, 1632 s in that of 81a9f52 |
 
 Both need, on the PATH: ngspice 45 with XSPICE, d_cosim and `vlnggen`, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD and Yosys, and `signoff`. They also need `PDK_ROOT` pointing at the folder that holds `sky130A`, OpenROAD-flow-scripts in `FLOW_HOME` (by default `/opt/orfs/flow`), and Python 3.11 with pip. Make installs NumPy, Matplotlib and pytest with pip where they are missing, and creates the `.xschem` folder that xschem needs in `HOME`, so both commands run with an empty `HOME` and nothing installed by hand. `make plots-layout` also needs `PYTHON_EXE`, a Python with the klayout module. `.ci/run` installs make and rsync with apt, checks the tools and runs `make test`.
 
