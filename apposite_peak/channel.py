@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SLOT = 62.5e-9
 FRAME = 8 * SLOT
 TAPS = 16
-R_WIRE = 33.0
 
 RESET_RELEASE = 1.515e-6
 FIRST_FRAME = 1.5626e-6
@@ -172,8 +171,8 @@ def tracking_lag(frames, table):
     return float(np.median(lags))
 
 
-def figures(frames, table, vdd, vdd_drv, logic_power_mw):
-    """The channel's figures from its frames."""
+def figures(frames, table, vdd, vdd_drv, logic_power_mw, r_wire):
+    """The channel's figures from its frames, with the wire's dissipation taken out at the head's r_wire."""
     swept = sweep(frames)
     time = table["time"]
 
@@ -204,7 +203,7 @@ def figures(frames, table, vdd, vdd_drv, logic_power_mw):
         raise BenchError("fewer than two whole frames after CAL_DONE to average the power over")
     start, stop = after[0], after[-1]
     supply = -(vdd * waves.average(time, table["i_vdd"], start, stop) + vdd_drv * waves.average(time, table["i_drv"], start, stop))
-    wire = R_WIRE * waves.average(time, table["i_wire"] ** 2, start, stop)
+    wire = r_wire * waves.average(time, table["i_wire"] ** 2, start, stop)
     power_analog_mw = (supply - wire) * 1e3
 
     return Result(
@@ -279,7 +278,8 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         "xchannel vdd vdd_drv 0 clk rst_n ibias manual tap_set3 tap_set2 tap_set1 tap_set0",
         "+ wire coil_p coil_n tap3 tap2 tap1 tap0 cal_done cal_fail vout_p vout_n mi_channel",
         "vwire wire wire_head 0",
-        "xhead wire_head coil_p coil_n 0 mi_head",
+        "xhead wire_head coil_p coil_n field 0 mi_head",
+        f"vfield field 0 {model.CALIBRATION_FIELD:g}",
         "cout_p vout_p 0 50f",
         "cout_n vout_n 0 50f",
         "",
@@ -389,7 +389,7 @@ def main():
             table = run(folder, header, netlist, cosim, vdd, vdd_drv)
             frames = split_frames(table, vdd)
             print(f"channel: measured {len(frames)} frames", flush=True)
-            result = figures(frames, table, vdd, vdd_drv, logic_power_mw)
+            result = figures(frames, table, vdd, vdd_drv, logic_power_mw, head.r_wire)
             corner, _ = decks.result()
 
         model_bench.report_parameters(corner)

@@ -11,6 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 HEAD_DECK = ROOT / "benches" / "mi_head.spice"
 TAPS = 16
 
+# Field that the bench applies while the search runs, uT
+CALIBRATION_FIELD = 10.0
+
+HEAD_PARAMETERS = ("f_res", "q", "sens", "i_nom", "beta", "r_coil", "r_wire")
+
 # Time grid of the search for the ring's peak
 GRID_STEP = 1e-12
 
@@ -31,11 +36,15 @@ def spice_number(text):
 
 @dataclasses.dataclass
 class Head:
-    """The MI head's coil: a resonator excited by M dI/dt of the wire current."""
+    """The MI head's coil: a resonator excited by M dI/dt of the wire current, scaled by the error field."""
     f_res: float = 50e6
     q: float = 4.0
-    v_peak: float = 0.1
+    sens: float = 0.01       # ring peak for a nominal edge, V per uT
     i_nom: float = 0.05
+    beta: float = 0.1        # coil constant, uT per uA
+    r_coil: float = 40.0
+    r_wire: float = 33.0
+    field: float = CALIBRATION_FIELD
 
     @classmethod
     def from_deck(cls, path=HEAD_DECK):
@@ -49,9 +58,14 @@ class Head:
             raise ModelError(f"{path}: no .subckt mi_head with parameters")
         values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(1)))
         try:
-            return cls(**{name: spice_number(values[name]) for name in ("f_res", "q", "v_peak", "i_nom")})
+            return cls(**{name: spice_number(values[name]) for name in HEAD_PARAMETERS})
         except KeyError as missing:
             raise ModelError(f"{path}: mi_head has no parameter {missing}") from None
+
+    @property
+    def v_peak(self):
+        """Ring peak of a nominal edge in the head's field, V."""
+        return self.sens * self.field
 
     @property
     def w0(self):

@@ -15,7 +15,8 @@ cfire_line fire 0 2f
 * Wire driver and head
 xdriver fire wire vdd vdd_drv 0 wire_driver
 vwire wire wire_head 0
-xhead wire_head coil_p coil_n 0 mi_head
+xhead wire_head coil_p coil_n field 0 mi_head
+vfield field 0 10
 
 * Hold the coil at the sampling reference
 vcml vcml 0 {vdd/4}

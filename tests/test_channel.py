@@ -18,6 +18,7 @@ RING_PEAK = 4.6e-9
 P_CORE = 0.9e-3
 P_DRIVER = 0.1e-3
 LAG = 0.2e-9
+R_WIRE = 33.0
 
 
 def ring(after):
@@ -76,7 +77,7 @@ def synthetic(taps, manual, calibrating, done_frame, final_tap, fail=False, samp
         "c1n_coil": 0.9 - held / 2, "c1n_ref": np.full_like(time, 0.9),
         "i_wire": wire,
         "i_vdd": np.full_like(time, -P_CORE / VDD),
-        "i_drv": -(channel.R_WIRE * wire ** 2 + P_DRIVER) / VDD,
+        "i_drv": -(R_WIRE * wire ** 2 + P_DRIVER) / VDD,
     }
     return table
 
@@ -96,7 +97,7 @@ def result():
     table = standard_run()
     frames = channel.split_frames(table, VDD)
     print(f"split {len(frames)} synthetic frames")
-    return channel.figures(frames, table, VDD, VDD, LOGIC_MW)
+    return channel.figures(frames, table, VDD, VDD, LOGIC_MW, R_WIRE)
 
 
 def test_frames_read_taps_and_instants():
@@ -124,7 +125,7 @@ def test_sweep_and_calibration_errors(result):
 
 def test_late_tap_is_judged_by_time():
     table = standard_run(final_tap=4)
-    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
+    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
     print(f"tap 4 lies {result.cal_peak_error_taps:.3f} taps from the peak")
     assert result.tap_error == 2
     assert result.cal_peak_error_taps == pytest.approx((1.6 + 4 * 1.4 - 4.6) / 1.4, abs=0.03)
@@ -132,7 +133,7 @@ def test_late_tap_is_judged_by_time():
 
 def test_inverted_sample_moves_the_sweep_peak():
     table = standard_run(sample_sign=-1.0)
-    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
+    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
     assert result.sweep_peak_tap != 2
 
 
@@ -145,7 +146,7 @@ def test_power_excludes_the_wire(result):
 
 def test_fail_flag_is_read():
     table = standard_run(final_tap=15, fail=True)
-    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
+    result = channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
     assert result.cal_fail and result.cal_tap == 15
 
 
@@ -153,14 +154,14 @@ def test_missing_sweep_tap_fails():
     table = standard_run()
     table["manual"] = np.where(table["time"] > 10 * FRAME, 0.0, table["manual"])
     with pytest.raises(channel.BenchError, match="no frame for taps"):
-        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
+        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
 
 
 def test_unfinished_calibration_fails():
     table = standard_run()
     table["done"] = np.zeros_like(table["time"])
     with pytest.raises((channel.BenchError, waves.WaveError), match="CAL_DONE"):
-        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW)
+        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
 
 
 def test_dead_wire_fails():
@@ -187,7 +188,7 @@ def test_missing_environment_fails(monkeypatch):
 def test_tracking_lag_is_measured(lag):
     table = standard_run(lag=lag)
     frames = channel.split_frames(table, VDD)
-    result = channel.figures(frames, table, VDD, VDD, LOGIC_MW)
+    result = channel.figures(frames, table, VDD, VDD, LOGIC_MW, R_WIRE)
     print(f"lag {lag * 1e9:.2f} ns measured as {result.sample_lag_ns:.3f} ns")
     assert result.sample_lag_ns == pytest.approx(lag * 1e9, abs=0.05)
 
@@ -195,7 +196,7 @@ def test_tracking_lag_is_measured(lag):
 def test_tracking_lead_reads_negative():
     table = standard_run(lag=-0.3e-9)
     frames = channel.split_frames(table, VDD)
-    result = channel.figures(frames, table, VDD, VDD, LOGIC_MW)
+    result = channel.figures(frames, table, VDD, VDD, LOGIC_MW, R_WIRE)
     assert result.sample_lag_ns == pytest.approx(-0.3, abs=0.05)
 
 
@@ -232,3 +233,18 @@ def test_model_is_not_compared_at_a_zero_sample(result):
     zero = dataclasses.replace(result, sweep_mv=[0.0] * 16)
     with pytest.raises(channel.BenchError, match="too small"):
         channel.compare(zero, predicted(2, samples))
+
+
+def test_power_takes_the_wire_resistance_from_the_head(tmp_path):
+    head_deck = (model.HEAD_DECK.read_text()).replace("r_wire=33", "r_wire=40")
+    changed = tmp_path / "mi_head.spice"
+    changed.write_text(head_deck)
+    r_wire = model.Head.from_deck(changed).r_wire
+    assert r_wire == 40.0
+    table = standard_run()
+    frames = channel.split_frames(table, VDD)
+    nominal = channel.figures(frames, table, VDD, VDD, LOGIC_MW, model.Head.from_deck().r_wire)
+    shifted = channel.figures(frames, table, VDD, VDD, LOGIC_MW, r_wire)
+    wire_power_mw = 1e3 * waves.average(table["time"], table["i_wire"] ** 2, frames[-3].start, frames[-1].start)
+    print(f"power {nominal.power_mw:.4f} mW at 33 ohm, {shifted.power_mw:.4f} mW at 40 ohm")
+    assert nominal.power_mw - shifted.power_mw == pytest.approx(7.0 * wire_power_mw, rel=0.02)
