@@ -27,8 +27,8 @@ FATAL = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unabl
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# The channel reads its held sample two slots after FIRE
-HELD = 125e-9
+# C1's voltage is read this long after SMPL's fall, once the reference-side gate is off
+SAMPLE_READ = 0.3e-9
 
 FRONTEND_TRACES = ["v(fire)", "v(smpl)", "v(hold)", "i(vwire)", "v(xhead.res_b)", "v(coil_p)", "v(coil_n)",
                    "v(xsampler.xp)", "v(xsampler.yp)", "v(xsampler.xn)", "v(xsampler.yn)"]
@@ -143,9 +143,11 @@ def frontend(table, vdd):
     resonator, loaded through the coil resistance, and C1 behind the pins.
 
     Once SMPL has fallen, C1's reference plate floats while its coil plate still follows the coil
-    until HOLD rises. The reference plate's own capacitance then takes a share k of every later
-    move, so the held sample is (1 - k) of C1's voltage at SMPL's fall plus a pedestal that no tap
-    changes. k is fitted over that interval, and the pedestal is what remains in HOLD.
+    until HOLD rises. The floating plate keeps its charge, so AMP delivers C1 times the voltage at
+    the sampling instant; the reference plate's own capacitance only takes a share k of every later
+    move, which is fitted and printed as a record. The pedestal is the step that the gate leaves
+    on C1 as it opens, what remains of C1's voltage just after SMPL once that share of the coil
+    plate's move is taken out.
     """
     time = table["time"]
     fire = waves.first_crossing(time, table["v(fire)"], vdd / 2, "rise", time[0], time[-1])
@@ -169,20 +171,24 @@ def frontend(table, vdd):
     coil = sign * (table["v(coil_p)"] - table["v(coil_n)"])
     coil_plate = table["v(xsampler.xp)"] - table["v(xsampler.xn)"]
     across = coil_plate - (table["v(xsampler.yp)"] - table["v(xsampler.yn)"])
-    ring_peak, _ = waves.peak(time, ring, middle, sampled)
+    ring_peak, ring_value = waves.peak(time, ring, middle, sampled)
     coil_peak, coil_value = waves.peak(time, coil, middle, sampled)
     plate_peak, _ = waves.peak(time, sign * across, middle, sampled)
 
     # Fit the reference plate's share while C1 floats on one side
     window = (time > sampled + 0.5e-9) & (time < opened - 1e-9)
     if np.count_nonzero(window) < 10 or np.ptp(coil_plate[window]) < 10e-3:
-        raise BlockError("the coil plates do not move while C1 floats, so its hold gain cannot be fitted")
+        raise BlockError("the coil plates do not move while C1 floats, so its hold share cannot be fitted")
     floating = np.polyfit(coil_plate[window], across[window], 1)[0]
-    held = waves.value_at(time, across, fire + HELD)
-    pedestal = held - (1 - floating) * waves.value_at(time, across, sampled)
+
+    # Take the gate's step out of C1's voltage just after SMPL
+    read = sampled + SAMPLE_READ
+    moved = waves.value_at(time, coil_plate, read) - waves.value_at(time, coil_plate, sampled)
+    pedestal = waves.value_at(time, across, read) - waves.value_at(time, across, sampled) - floating * moved
 
     return {
-        "hold_gain": 1 - floating,
+        "hold_share": floating,
+        "pin_gain": coil_value / ring_value,
         "pedestal": pedestal,
         "wire_delay": centroid - fire,
         "wire_rise": (end - start) / 0.8,
@@ -208,7 +214,7 @@ def corner(folder, header, netlist, vdd, workers=1):
         wire_current=wire["wire_current"],
         coil_lag=wire["coil_lag"],
         lag=wire["lag"],
-        hold_gain=wire["hold_gain"],
+        pin_gain=wire["pin_gain"],
         pedestal=wire["pedestal"],
         gain=gain(logs["gain"]),
         offset_mv=one(logs["offset"], "offset_mv"),
@@ -221,7 +227,7 @@ def corner(folder, header, netlist, vdd, workers=1):
             "wire_current": source["frontend"],
             "coil_lag": source["frontend"],
             "lag": source["frontend"],
-            "hold_gain": source["frontend"],
+            "pin_gain": source["frontend"],
             "pedestal": source["frontend"],
             "gain": source["gain"],
             "offset_mv": source["offset"],

@@ -30,12 +30,16 @@ DONE_DELAY = 0.6e-6
 MAX_STEP = float(os.environ.get("CHANNEL_MAX_STEP_NS", "2.5")) * 1e-9
 
 # C1 plates inside the sampler, coil side and reference side of each half
-C1_PLATES = ("xchannel.xsampler.xp", "xchannel.xsampler.yp", "xchannel.xsampler.xn", "xchannel.xsampler.yn")
+ANALOG = "xchannel.xanalog"
+C1_PLATES = tuple(f"{ANALOG}.xsampler.{plate}" for plate in ("xp", "yp", "xn", "yn"))
+
+SPICE_LEVELS = ("delay_line.spice", "sampler.spice", "mi_analog.spice", "mi_channel.spice")
 
 TRACES = {
-    "fire": "v(xchannel.fire)",
-    "smpl": "v(xchannel.smpl)",
-    "ce": "v(xchannel.ce)",
+    "fire": f"v({ANALOG}.fire)",
+    "smpl": f"v({ANALOG}.smpl)",
+    "ce": f"v({ANALOG}.ce)",
+    "fb": f"v({ANALOG}.fb)",
     "manual": "v(manual)",
     "done": "v(cal_done)",
     "fail": "v(cal_fail)",
@@ -44,6 +48,11 @@ TRACES = {
     "tap1": "v(tap1)",
     "tap0": "v(tap0)",
     "comp": "v(xchannel.comp)",
+    "pol": f"v({ANALOG}.pol)",
+    "out_p": f"v({ANALOG}.out_p)",
+    "out_n": f"v({ANALOG}.out_n)",
+    "vout_p": "v(vout_p)",
+    "vout_n": "v(vout_n)",
     "coil_p": "v(coil_p)",
     "coil_n": "v(coil_n)",
     "c1p_coil": f"v({C1_PLATES[0]})",
@@ -66,11 +75,16 @@ class Frame:
     tap: int
     manual: bool
     calibrating: bool
+    sensing: bool
     edge: float
     sample_off: float
     coil_peak: float
     coil_peak_mv: float
     sample_mv: float
+    held_mv: float
+    positive: bool
+    amp_out_mv: float
+    vout_mv: float
 
 
 @dataclasses.dataclass
@@ -102,6 +116,25 @@ def read_tap(table, when, vdd):
     return sum(int(bit) << index for index, bit in enumerate(bits))
 
 
+def c1_voltage(table, when):
+    """Voltage across C1, coil plates against reference plates, differential."""
+    across = [waves.value_at(table["time"], table[name], when) for name in ("c1p_coil", "c1p_ref", "c1n_coil", "c1n_ref")]
+    return (across[0] - across[1]) - (across[2] - across[3])
+
+
+def charge_record(frames, gain):
+    """Calibration frames that sample with POL low after the reset of C2c: C1's voltage at the
+    sampling instant and in HOLD, and what AMP leaves at the op-amp's output over -G."""
+    rows = []
+    for frame in frames:
+        if frame.calibrating and not frame.positive and abs(frame.sample_mv) > 1.0:
+            referred = -frame.amp_out_mv / gain
+            rows.append((frame.tap, frame.sample_mv, frame.held_mv, referred))
+    if not rows:
+        raise BenchError("no calibration frame samples with POL low, so the charge record is empty")
+    return rows
+
+
 def split_frames(table, vdd):
     """Measure every whole frame: tap, sampling instant, wire edge, coil peak and the held sample."""
     time = table["time"]
@@ -121,22 +154,31 @@ def split_frames(table, vdd):
         coil = table["coil_p"] - table["coil_n"]
         peak_time, peak_value = waves.peak(time, coil, edge, edge + 12e-9)
 
-        # Take the sampling instant and the held sample
+        # Take the sampling instant and C1's voltage just after it, which sets the charge that AMP moves
         sample_off = waves.first_crossing(time, table["smpl"], vdd / 2, "fall", start, start + SLOT)
-        held = start + 2 * SLOT
-        across = [waves.value_at(time, table[name], held) for name in ("c1p_coil", "c1p_ref", "c1n_coil", "c1n_ref")]
-        sample = (across[0] - across[1]) - (across[2] - across[3])
+        sample = c1_voltage(table, sample_off + blocks.SAMPLE_READ)
+
+        # Read C1 again in HOLD, and the op-amp's output at the end of AMP, for the charge record
+        held = c1_voltage(table, start + 2 * SLOT)
+        amp_end = start + 6 * SLOT - 1e-9
+        amp_out = waves.value_at(time, table["out_p"], amp_end) - waves.value_at(time, table["out_n"], amp_end)
 
         frames.append(Frame(
             start=start,
             tap=read_tap(table, start + 1e-9, vdd),
             manual=bool(waves.value_at(time, table["manual"], start) > vdd / 2),
             calibrating=bool(waves.value_at(time, table["ce"], start + SLOT) > vdd / 2),
+            sensing=bool(waves.value_at(time, table["fb"], start + SLOT) > vdd / 2),
             edge=edge,
             sample_off=sample_off,
             coil_peak=peak_time,
             coil_peak_mv=peak_value * 1e3,
             sample_mv=sample * 1e3,
+            held_mv=held * 1e3,
+            positive=bool(waves.value_at(time, table["pol"], start + 4 * SLOT) > vdd / 2),
+            amp_out_mv=amp_out * 1e3,
+            vout_mv=1e3 * (waves.value_at(time, table["vout_p"], start + FRAME - 1e-9)
+                           - waves.value_at(time, table["vout_n"], start + FRAME - 1e-9)),
         ))
     if not frames:
         raise BenchError("no whole frame in the run")
@@ -196,12 +238,13 @@ def figures(frames, table, vdd, vdd_drv, logic_power_mw, r_wire):
     sweep_peak_tap = int(np.argmax(sweep_mv))
     nearest_tap = int(np.argmin(np.abs(sample_off - coil_peak)))
 
-    # Average the power over whole frames after calibration
-    done_at = waves.first_crossing(time, table["done"], vdd / 2, "rise", time[0], end)
-    after = [frame.start for frame in frames if frame.start > done_at]
-    if len(after) < 2:
-        raise BenchError("fewer than two whole frames after CAL_DONE to average the power over")
-    start, stop = after[0], after[-1]
+    # Average the power over the search's whole frames
+    searching = [frame.start for frame in frames if frame.calibrating]
+    if len(searching) < 2:
+        raise BenchError("fewer than two whole calibration frames to average the power over")
+    start, stop = searching[0], searching[-1] + FRAME
+    if not any(frame.sensing for frame in frames):
+        raise BenchError("FB never rose after CAL_DONE, so the channel did not start sensing")
     supply = -(vdd * waves.average(time, table["i_vdd"], start, stop) + vdd_drv * waves.average(time, table["i_drv"], start, stop))
     wire = r_wire * waves.average(time, table["i_wire"] ** 2, start, stop)
     power_analog_mw = (supply - wire) * 1e3
@@ -254,7 +297,7 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         "MI channel from a supply ramp",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        *(f'.include "{ROOT / "spice" / name}"' for name in ("delay_line.spice", "sampler.spice", "mi_channel.spice")),
+        *(f'.include "{ROOT / "spice" / name}"' for name in SPICE_LEVELS),
         f'.include "{ROOT / "benches" / "mi_head.spice"}"',
         f".param vdd={vdd} vdd_drv={vdd_drv}",
         f'.model mi_logic_cosim d_cosim simulation="{cosim}"',
@@ -271,15 +314,19 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         "rrst rst_src rst_n 1k",
         f"vmanual manual_src 0 {manual}",
         "rmanual manual_src manual 1k",
+        "vrecal recal_src 0 0",
+        "rrecal recal_src recal 1k",
         *(f"vset{bit} set{bit}_src 0 {settings[bit]}\nrset{bit} set{bit}_src tap_set{bit} 1k" for bit in range(4)),
         "ibias vdd ibias 10u",
         "",
         "* Channel and head",
-        "xchannel vdd vdd_drv 0 clk rst_n ibias manual tap_set3 tap_set2 tap_set1 tap_set0",
+        "xchannel vdd vdd_drv 0 clk rst_n recal ibias manual tap_set3 tap_set2 tap_set1 tap_set0",
         "+ wire coil_p coil_n tap3 tap2 tap1 tap0 cal_done cal_fail vout_p vout_n mi_channel",
         "vwire wire wire_head 0",
         "xhead wire_head coil_p coil_n field 0 mi_head",
-        f"vfield field 0 {model.CALIBRATION_FIELD:g}",
+        "",
+        "* Apply the calibration field while FB is low, and no field once the channel senses",
+        f"bfield field 0 v = {model.CALIBRATION_FIELD:g} * (1 - v({ANALOG}.fb) / {vdd})",
         "cout_p vout_p 0 50f",
         "cout_n vout_n 0 50f",
         "",
@@ -395,10 +442,22 @@ def main():
         model_bench.report_parameters(corner)
         predicted = model_bench.predict(head, corner)
         comparison = compare(result, predicted)
+        shift = model.time_offset(head, corner, result.sweep_mv)
+        charges = charge_record(frames, corner.gain)
     except (BenchError, blocks.BlockError, flow.FlowError, model.ModelError, waves.WaveError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1
     report(result)
+    for frame in frames:
+        if frame.sensing:
+            print(f"sensing frame at {frame.start * 1e6:.3f} us: tap {frame.tap}, VOUT {frame.vout_mv:8.3f} mV at its end")
+    for tap, sample_mv, held_mv, referred_mv in charges:
+        print(f"charge tap {tap:2d}: C1 {sample_mv:8.2f} mV after SMPL, {held_mv:8.2f} mV in HOLD, "
+              f"output after AMP over -G {referred_mv:8.2f} mV")
+    print(f"amp_charge_ratio = {np.median([referred / sample for _, sample, _, referred in charges]):.4f}")
+    print(f"hold_read_ratio = {np.median([held / sample for _, sample, held, _ in charges]):.4f}")
+    print(f"model_time_offset_ns = {shift * 1e9:.4f}")
+    print(f"model_time_offset_taps = {abs(shift) / corner.step:.4f}")
     print(f"model_tap = {comparison['model_tap']}")
     print(f"model_tap_diff = {comparison['model_tap_diff']}")
     print(f"model_amplitude_error_pct = {comparison['model_amplitude_error_pct']:.4f}")

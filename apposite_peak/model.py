@@ -132,8 +132,8 @@ class Corner:
     wire_current: float    # wire current's step, signed, A
     coil_lag: float        # coil pins' lag behind the head's resonator, s
     lag: float             # C1's tracking lag behind the coil pins, s
-    hold_gain: float       # held sample over C1's voltage at SMPL's fall
-    pedestal: float        # held sample's part that no tap changes, V
+    pin_gain: float        # ring at the coil's pins over the head's own, under the coil's load
+    pedestal: float        # step that the sampling gate leaves on C1, V
     gain: float            # calibration gain C1/C2c
     offset_mv: float       # detector threshold, signed, at the input
     noise_uv: float        # detector noise at the input, rms
@@ -145,7 +145,7 @@ class Corner:
             raise ModelError(f"the model needs {TAPS} tap delays, got {len(self.tap_delay)}")
         if np.any(np.diff(self.tap_delay) <= 0):
             raise ModelError("the tap delays do not advance with the code")
-        for name in ("wire_rise", "hold_gain", "gain", "noise_uv"):
+        for name in ("wire_rise", "pin_gain", "gain", "noise_uv"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive, got {getattr(self, name)}")
         for name in ("coil_lag", "lag", "jitter"):
@@ -175,20 +175,39 @@ def samples_mv(head, corner, instants=None):
 
     The pins follow the resonator, and C1 the pins, each through one pole whose time constant is
     its lag, since a slow ring passed through a pole of tau arrives tau late. The two poles are
-    taken as one of their summed lags. C1 then holds hold_gain of its voltage at the tap's
-    instant, plus the pedestal.
+    taken as one of their summed lags. The coil's load leaves pin_gain of the ring at the pins.
+    AMP delivers C1's charge at the tap's instant, so the sample is C1's voltage then, plus the
+    step that the sampling gate leaves.
     """
     when = corner.instants if instants is None else np.asarray(instants, float)
     if np.any(when < 0):
         raise ModelError("a sampling instant lies before the wire edge")
     tracked = head.coil(when, corner.wire_current, corner.wire_rise, corner.coil_lag + corner.lag)
-    return (corner.hold_gain * tracked + corner.pedestal) * 1e3
+    return (corner.pin_gain * tracked + corner.pedestal) * 1e3
 
 
 def peak_error_taps(head, corner, tap):
     """Distance of a tap's instant from the coil voltage's peak, in mean taps."""
     peak_time, _ = ring_peak(head, corner)
     return abs(corner.instants[tap] - peak_time) / corner.step
+
+
+def time_offset(head, corner, measured_mv, span_taps=1.5, resolution=1e-12):
+    """Shift of the model's sampling instants that best fits a measured sweep, s.
+
+    The shift dt minimises sum_k (model(t_k + dt) - measured_k)^2 over a grid of span_taps either
+    side, kept clear of the wire edge.
+    """
+    measured = np.asarray(measured_mv, float)
+    if measured.shape != (TAPS,) or not np.all(np.isfinite(measured)):
+        raise ModelError(f"a sweep of {TAPS} finite samples is needed to fit the time offset")
+    lowest = max(-span_taps * corner.step, -float(corner.instants[0]))
+    shifts = np.arange(lowest, span_taps * corner.step, resolution)
+    errors = [float(np.sum((samples_mv(head, corner, corner.instants + shift) - measured) ** 2)) for shift in shifts]
+    best = int(np.argmin(errors))
+    if best in (0, len(shifts) - 1):
+        raise ModelError(f"the best time offset lies at the edge of the {span_taps}-tap search")
+    return float(shifts[best])
 
 
 @dataclasses.dataclass
@@ -270,8 +289,8 @@ def typical_corner():
         wire_current=0.0529,
         coil_lag=0.037e-9,
         lag=0.064e-9,
-        hold_gain=0.934,
-        pedestal=0.5e-3,
+        pin_gain=0.999,
+        pedestal=0.0,
         gain=3.99,
         offset_mv=0.5,
         noise_uv=256.0,

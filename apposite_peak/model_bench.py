@@ -11,7 +11,7 @@ LABELS = {
     "wire_current": ("wire_current_ma", 1e3),
     "coil_lag": ("coil_lag_ns", 1e9),
     "lag": ("tracking_lag_ns", 1e9),
-    "hold_gain": ("hold_gain", 1.0),
+    "pin_gain": ("pin_gain", 1.0),
     "pedestal": ("pedestal_mv", 1e3),
     "gain": ("gain", 1.0),
     "offset_mv": ("offset_mv", 1.0),

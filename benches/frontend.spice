@@ -36,13 +36,14 @@ vamp amp 0 0
 vpol pol 0 0
 vrst2 rst2 0 0
 vce ce 0 {vdd}
+vfb fb 0 0
 vcmclk cmclk 0 0
 rsum_p sum_p vcml 10k
 rsum_n sum_n vcml 10k
 vout out 0 {vdd/2}
 rout_p out_p out 10k
 rout_n out_n out 10k
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n cmclk ock ock_b vcml vdd 0
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce fb cmclk sum_p sum_n out_p out_n ock ock_b vcml vdd 0
 + sampler
 
 * Give the floating plates a DC path

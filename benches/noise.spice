@@ -22,6 +22,7 @@ bsmp smp_s 0 v = {vdd} * v(smp_on)
 bcmc cmc_s 0 v = {vdd} * v(cmc_on)
 vpol pol_s 0 0
 vce ce_s 0 {vdd}
+vfb fb 0 0
 vstb stb_s 0 0
 
 * Buffer the phases as the channel does
@@ -45,7 +46,7 @@ xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector, with a probe in series with each op-amp input
 * The op-amp keeps the bench's own clock for each phase; the sampler's gated copy is unused.
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n cmclk ock ock_b vcml vdd 0
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce fb cmclk sum_p sum_n out_p out_n ock ock_b vcml vdd 0
 + sampler
 vprobe_p in_p sum_p dc 0 ac 0
 vprobe_n in_n sum_n dc 0 ac 0

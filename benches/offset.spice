@@ -18,6 +18,7 @@ vstb stb_s 0 pulse 0 {vdd} 225n 0.5n 0.5n 62n 1000n
 vsmp smp_s 0 pulse 0 {vdd} 256.25n 0.5n 0.5n 103.25n 500n
 vcmc cmc_s 0 pulse {vdd} 0 68.75n 0.5n 0.5n 405.75n 500n
 vce ce_s 0 {vdd}
+vfb fb 0 0
 
 * Buffer the phases as the channel does
 xbhold hold_s 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
@@ -43,7 +44,7 @@ xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
 
 * Detector
 * The sampler ends the op-amp's clock with its HOLD switches, as in the channel.
-xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce sum_p sum_n out_p out_n cmclk ock ock_b vcml vdd 0
+xsampler coil_p coil_n smpl smpl_b hold amp pol rst2 ce fb cmclk sum_p sum_n out_p out_n ock ock_b vcml vdd 0
 + sampler
 xota sum_p sum_n out_p out_n buf_p buf_n vcm vcml ock ock_b vdd 0 ota
 xcomp buf_p buf_n strobe comp comp_b vdd 0 comparator

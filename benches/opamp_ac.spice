@@ -18,15 +18,15 @@ xfb2 outn2 xb2 vcml2 vdd 0 bench_hold feedback=1
 
 * Integrator AMP, C2
 xinta inp3 inn3 outp3 outn3 vcm3 vcml3 vdd 0 bench_opamp clock=0
-xfa3 outp3 xa3 vcml3 vdd 0 bench_amp feedback=4
-xfb3 outn3 xb3 vcml3 vdd 0 bench_amp feedback=4
+xfa3 outp3 xa3 vcml3 vdd 0 bench_amp feedback=8
+xfb3 outn3 xb3 vcml3 vdd 0 bench_amp feedback=8
 rda3 outp3 xa3 1e9
 rdb3 outn3 xb3 1e9
 
 * Integrator HOLD (CDS)
 xinth inp4 inn4 outp4 outn4 vcm4 vcml4 vdd 0 bench_opamp clock=1
-xfa4 outp4 xa4 vcml4 vdd 0 bench_hold feedback=4
-xfb4 outn4 xb4 vcml4 vdd 0 bench_hold feedback=4
+xfa4 outp4 xa4 vcml4 vdd 0 bench_hold feedback=8
+xfb4 outn4 xb4 vcml4 vdd 0 bench_hold feedback=8
 
 * Differential probes at the op-amp inputs
 vpa1 inn1 xa1 dc 0 ac 1

@@ -63,7 +63,7 @@ cwire_smpl smpl 0 20f
 cwire_smpl_b smpl_b 0 20f
 
 * Relax the solver and the time step, which moves a step by up to 55 ps, so the run stays short
-.option bypass=1 vntol=1e-5 abstol=1e-11
+.option klu
 
 .control
 set num_threads=1

@@ -34,15 +34,18 @@ set via 0.32
 # Units, common centroid inside a dummy ring
 # Each row below is the 180 degree turn of its partner with P and N exchanged. C0, C1 and C2 of
 # both sides have their centroids at the array's centre, and the single units C2CP and C2CN sit
-# diagonally next to it, in the rows of their own C1.
+# diagonally next to it, in the rows of their own C1. The outer rows of C2 hold two dummies each,
+# since three units a side in a row of six cannot share the array's centre.
 set plan {
     {D D    D    D    D    D    D    D}
+    {D C2P  C2N  D    D    C2N  C2P  D}
     {D C0N  C0N  C0P  C0P  C0N  C0P  D}
     {D C0P  C2N  C2P  C2P  C2N  C0N  D}
     {D C1N  C1P  C2CP C1P  C1N  D    D}
     {D D    C1P  C1N  C2CN C1N  C1P  D}
     {D C0P  C2P  C2N  C2N  C2P  C0N  D}
     {D C0N  C0P  C0N  C0N  C0P  C0P  D}
+    {D C2N  C2P  D    D    C2P  C2N  D}
     {D D    D    D    D    D    D    D}
 }
 set rows [llength $plan]

@@ -47,10 +47,10 @@ set sizes {
     MP15   pfet_01v8      52   0.5  13
     MP14C  pfet_01v8      40   0.5  5
     MP15C  pfet_01v8      40   0.5  5
-    MXP    nfet_01v8      4    0.15 1
-    MXN    nfet_01v8      4    0.15 1
-    MXPP   pfet_01v8      4    0.15 1
-    MXNP   pfet_01v8      4    0.15 1
+    MXP    nfet_01v8_lvt  12   0.15 1
+    MXN    nfet_01v8_lvt  12   0.15 1
+    MXPP   pfet_01v8      12   0.15 1
+    MXNP   pfet_01v8      12   0.15 1
     MBB    pfet_01v8      20   1    2
     MBSP   pfet_01v8      40   1    4
     MBSN   pfet_01v8      40   1    4

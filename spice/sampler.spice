@@ -1,6 +1,7 @@
 * Sampler with correlated double sampling
 
-.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE SUM_P SUM_N OUT_P OUT_N CMCLK OCK OCK_B VCML VDD VSS
+.subckt sampler COIL_P COIL_N SMPL SMPL_B HOLD AMP POL RST2 CE FB CMCLK SUM_P SUM_N OUT_P OUT_N OCK OCK_B VCML VDD
++ VSS
 
 * Capacitors
 * C1 top plates face the reference and the summing nodes. C0 turns its bottom plate, with its
@@ -23,9 +24,12 @@ xs2p yp VCML SMPL SMPL_B VDD VSS tgate wn=60 wp=1
 xs2n yn VCML SMPL SMPL_B VDD VSS tgate wn=60 wp=1
 
 * Transfer C1 with the sign that POL selects
-* Narrow gates keep the summing nodes' capacitance, and with it the noise gain, low.
-xs3p xp VCML AMP amp_b2 VDD VSS tgate wn=10 wp=1
-xs3n xn VCML AMP amp_b2 VDD VSS tgate wn=10 wp=1
+* Narrow gates keep the summing nodes' capacitance, and with it the noise gain, low. In sensing
+* the coil plates stay on the coil through AMP in place of VCML, so the charge moved is C1 times
+* the coil's voltage at the tap less its voltage after the ring has died, and the coil current's
+* IR drop cancels.
+xs3p xp VCML ground ground_b VDD VSS tgate wn=10 wp=1
+xs3n xn VCML ground ground_b VDD VSS tgate wn=10 wp=1
 xstp yp vgp straight straight_b VDD VSS tgate wn=5 wp=1
 xstn yn vgn straight straight_b VDD VSS tgate wn=5 wp=1
 xcrp yp vgn cross cross_b VDD VSS tgate wn=5 wp=1
@@ -48,13 +52,23 @@ xs2cn c2n vgn cal_en cal_en_b VDD VSS tgate wn=5 wp=1
 xsrp c2p OUT_N rst_en rst_en_b VDD VSS tgate wn=10 wp=17.5
 xsrn c2n OUT_P rst_en rst_en_b VDD VSS tgate wn=10 wp=17.5
 
+* Empty C2 while it is out of the loop before sensing
+xsip i2p OUT_N int_rst int_rst_b VDD VSS tgate wn=10 wp=17.5
+xsin i2n OUT_P int_rst int_rst_b VDD VSS tgate wn=10 wp=17.5
+
 * Invert the phases
-xihold HOLD VSS VSS VDD VDD hold_b sky130_fd_sc_hd__inv_1
 xice CE VSS VSS VDD VDD ce_b sky130_fd_sc_hd__inv_1
 xirst RST2 VSS VSS VDD VDD rst_b sky130_fd_sc_hd__inv_1
 xiamp AMP VSS VSS VDD VDD amp_b sky130_fd_sc_hd__inv_1
-xiamp2 AMP VSS VSS VDD VDD amp_b2 sky130_fd_sc_hd__inv_1
 xipol POL VSS VSS VDD VDD pol_b sky130_fd_sc_hd__inv_1
+xifb FB VSS VSS VDD VDD fb_b sky130_fd_sc_hd__inv_1
+
+* Keep the integrator's output through HOLD in sensing
+* With FB high, HOLD neither closes the unity-feedback switches nor takes C2 out of the loop, so
+* VOUT and the feedback current stay steady all frame. C0 keeps the offset that the last HOLD
+* before sensing stored.
+xihold HOLD fb_b VSS VSS VDD VDD hold_b sky130_fd_sc_hd__nand2_1
+xholds hold_b VSS VSS VDD VDD hold_s sky130_fd_sc_hd__inv_1
 
 * Interlock HOLD with the feedback capacitor
 * Each enable waits for the driven gate of the other, so C2c leaves the summing node before
@@ -65,11 +79,17 @@ xhsd hs_b VSS VSS VDD VDD hs sky130_fd_sc_hd__inv_2
 xcal HOLD hs ce_b VSS VSS VDD VDD cal_en0 sky130_fd_sc_hd__nor3_1
 xical cal_en0 VSS VSS VDD VDD cal_en_b sky130_fd_sc_hd__inv_1
 xcald cal_en_b VSS VSS VDD VDD cal_en sky130_fd_sc_hd__inv_1
-xint HOLD hs CE VSS VSS VDD VDD int_en0 sky130_fd_sc_hd__nor3_1
+xint hold_s hs CE VSS VSS VDD VDD int_en0 sky130_fd_sc_hd__nor3_1
 xiint int_en0 VSS VSS VDD VDD int_en_b sky130_fd_sc_hd__inv_1
 xintd int_en_b VSS VSS VDD VDD int_en sky130_fd_sc_hd__inv_1
 xrst rst_b cal_en VSS VSS VDD VDD rst_en sky130_fd_sc_hd__nor2_1
 xirsten rst_en VSS VSS VDD VDD rst_en_b sky130_fd_sc_hd__inv_1
+
+* Reset C2 whenever it is out of the loop and FB is low
+* FB's rise opens the reset one gate after it, before CE's fall brings C2 in, so sensing starts
+* from an empty C2.
+xirst2 FB int_en VSS VSS VDD VDD int_rst sky130_fd_sc_hd__nor2_1
+xiirst2 int_rst VSS VSS VDD VDD int_rst_b sky130_fd_sc_hd__inv_1
 
 * End the op-amp's clock with the unity-feedback switches
 * CMCLK from the logic runs from s2 to mid-s3. The op-amp's clock OCK falls when hs has opened
@@ -85,9 +105,15 @@ xistr straight VSS VSS VDD VDD straight_b sky130_fd_sc_hd__inv_1
 xcrs amp_b pol_b VSS VSS VDD VDD cross sky130_fd_sc_hd__nor2_1
 xicrs cross VSS VSS VDD VDD cross_b sky130_fd_sc_hd__inv_1
 
+* Ground the coil plates in calibration AMP only
+xgnd amp_b FB VSS VSS VDD VDD ground sky130_fd_sc_hd__nor2_1
+xignd ground VSS VSS VDD VDD ground_b sky130_fd_sc_hd__inv_1
+
 * Interlock the coil-side gates with the transfer
-* The coil-side gates close only after both sign switches have opened.
-xtrk HOLD straight cross VSS VSS VDD VDD track0 sky130_fd_sc_hd__nor3_1
+* In calibration the coil-side gates close only after both sign switches have opened. In sensing
+* they stay closed through AMP, since the coil plates never go to VCML then.
+xxfer straight cross VSS VSS VDD VDD transfer sky130_fd_sc_hd__or2_1
+xtrk transfer fb_b HOLD VSS VSS VDD VDD track0 sky130_fd_sc_hd__a21oi_1
 xitrk track0 VSS VSS VDD VDD track_b sky130_fd_sc_hd__inv_2
 xtrkd track_b VSS VSS VDD VDD track sky130_fd_sc_hd__inv_2
 
@@ -118,8 +144,14 @@ cwstr straight VSS 3f
 cwstrb straight_b VSS 3f
 cwcrs cross VSS 3f
 cwcrsb cross_b VSS 3f
-cwampb amp_b2 VSS 3f
+cwground ground VSS 3f
+cwgroundb ground_b VSS 3f
+cwirst int_rst VSS 3f
+cwirstb int_rst_b VSS 3f
 cwholdb hold_b VSS 2f
+cwholds hold_s VSS 2f
+cwfbb fb_b VSS 3f
+cwxfer transfer VSS 2f
 cwceb ce_b VSS 2f
 cwrstb0 rst_b VSS 2f
 cwampb0 amp_b VSS 2f

@@ -47,12 +47,13 @@ def test_ngspice_errors_are_found():
     assert blocks.ngspice_errors(log("offset.log")) == []
 
 
-def frontend_table(current=0.05, ring_delay=0.0, share=0.06):
+def frontend_table(current=0.05, ring_delay=0.0, share=0.06, load=1.0, gate_step=0.0):
     """FIRE at 10 ns, a 0.4 ns ramp of the wire current centred 0.5 ns later, and the ring behind it.
 
     The pins follow the resonator 40 ps late and the C1 plates 100 ps late, split across both sides.
     SMPL falls 8 ns after FIRE. From then on the floating reference plates follow the coil plates'
     moves but for the share that their own capacitance takes, until HOLD rises 93.75 ns after FIRE.
+    The coil's load keeps load of the ring at the pins, and the gate leaves gate_step on C1 as it opens.
     """
     time = np.arange(0, 140e-9, 5e-12)
     head = model.Head()
@@ -62,11 +63,11 @@ def frontend_table(current=0.05, ring_delay=0.0, share=0.06):
     start = 10.3e-9 + ring_delay
     wire = current * np.clip((time - start) / 0.4e-9, 0, 1)
     ring = head.coil(time - start, current, 0.4e-9)
-    pins = head.coil(time - start - 40e-12, current, 0.4e-9)
-    plate = head.coil(time - start - 100e-12, current, 0.4e-9)
+    pins = load * head.coil(time - start - 40e-12, current, 0.4e-9)
+    plate = load * head.coil(time - start - 100e-12, current, 0.4e-9)
     frozen = np.interp(np.clip(time, None, 103.75e-9), time, plate)
     at_sample = np.interp(18e-9, time, plate)
-    reference = np.where(time < 18e-9, 0.0, (1 - share) * (frozen - at_sample))
+    reference = np.where(time < 18e-9, 0.0, (1 - share) * (frozen - at_sample)) - np.where(time > 18.1e-9, gate_step, 0.0)
     return {
         "time": time,
         "v(fire)": fire,
@@ -92,20 +93,22 @@ def test_frontend_reads_the_wire_edge_and_the_lags():
     assert wire["coil_lag"] == pytest.approx(40e-12, abs=5e-12)
     assert wire["lag"] == pytest.approx(60e-12, abs=5e-12)
     assert wire["coil_peak_mv"] == pytest.approx(100, rel=0.01)
-    assert wire["hold_gain"] == pytest.approx(0.94, abs=1e-3)
+    assert wire["hold_share"] == pytest.approx(0.06, abs=1e-3)
+    assert wire["pin_gain"] == pytest.approx(1.0, abs=1e-3)
+    assert wire["pedestal"] == pytest.approx(0.0, abs=2e-6)
 
 
-def test_frontend_pedestal_is_the_held_level_left_by_the_ring():
-    print("holding a ring whose coil plates end 103.75 ns after FIRE")
-    table = frontend_table(share=0.1)
-    wire = blocks.frontend(table, 1.8)
-    across = (table["v(xsampler.xp)"] - table["v(xsampler.yp)"]) - (table["v(xsampler.xn)"] - table["v(xsampler.yn)"])
-    coil_plates = table["v(xsampler.xp)"] - table["v(xsampler.xn)"]
-    at_hold = np.interp(135e-9, table["time"], coil_plates)
-    assert wire["hold_gain"] == pytest.approx(0.9, abs=1e-3)
-    assert wire["pedestal"] == pytest.approx(0.1 * at_hold, abs=1e-5)
-    assert np.interp(135e-9, table["time"], across) == pytest.approx(
-        0.9 * np.interp(18e-9, table["time"], across) + wire["pedestal"], abs=1e-6)
+def test_frontend_reads_the_coil_load():
+    print("a coil load that keeps 0.95 of the ring at the pins")
+    assert blocks.frontend(frontend_table(load=0.95), 1.8)["pin_gain"] == pytest.approx(0.95, abs=1e-3)
+
+
+@pytest.mark.parametrize("step", [2e-3, -1e-3])
+def test_frontend_pedestal_is_the_gate_step(step):
+    print(f"a gate that leaves {step * 1e3:+.1f} mV on C1 as it opens, with the coil plates still moving")
+    wire = blocks.frontend(frontend_table(share=0.1, gate_step=step), 1.8)
+    assert wire["hold_share"] == pytest.approx(0.1, abs=1e-3)
+    assert wire["pedestal"] == pytest.approx(step, abs=5e-6)
 
 
 def test_frontend_reads_a_falling_wire_current():
@@ -113,7 +116,7 @@ def test_frontend_reads_a_falling_wire_current():
     rising = blocks.frontend(frontend_table(0.05), 1.8)
     falling = blocks.frontend(frontend_table(-0.05), 1.8)
     assert falling["wire_current"] == pytest.approx(-0.05)
-    for name in ("wire_delay", "wire_rise", "coil_lag", "lag", "hold_gain"):
+    for name in ("wire_delay", "wire_rise", "coil_lag", "lag", "hold_share", "pin_gain"):
         assert falling[name] == pytest.approx(rising[name], abs=1e-12)
 
 

@@ -70,12 +70,14 @@ def synthetic(taps, manual, calibrating, done_frame, final_tap, fail=False, samp
 
     table |= {
         "fire": VDD * fire, "smpl": VDD * smpl, "ce": VDD * ce, "manual": VDD * manual_trace,
-        "done": VDD * after, "fail": VDD * after * fail,
+        "done": VDD * after, "fail": VDD * after * fail, "fb": VDD * (time > done_at + 0.1e-9),
+        "vout_p": np.full_like(time, 0.45), "vout_n": np.full_like(time, 0.45),
         **{f"tap{bit}": VDD * tap_trace[bit] for bit in range(4)},
         "coil_p": 0.9 + coil / 2, "coil_n": 0.9 - coil / 2,
         "c1p_coil": 0.9 + held / 2, "c1p_ref": np.full_like(time, 0.9),
         "c1n_coil": 0.9 - held / 2, "c1n_ref": np.full_like(time, 0.9),
         "i_wire": wire,
+        "pol": np.zeros_like(time), "out_p": np.full_like(time, 0.9), "out_n": np.full_like(time, 0.9),
         "i_vdd": np.full_like(time, -P_CORE / VDD),
         "i_drv": -(R_WIRE * wire ** 2 + P_DRIVER) / VDD,
     }
@@ -161,6 +163,13 @@ def test_unfinished_calibration_fails():
     table = standard_run()
     table["done"] = np.zeros_like(table["time"])
     with pytest.raises((channel.BenchError, waves.WaveError), match="CAL_DONE"):
+        channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
+
+
+def test_no_sensing_after_calibration_fails():
+    table = standard_run()
+    table["fb"] = np.zeros_like(table["time"])
+    with pytest.raises(channel.BenchError, match="FB never rose"):
         channel.figures(channel.split_frames(table, VDD), table, VDD, VDD, LOGIC_MW, R_WIRE)
 
 

@@ -20,7 +20,7 @@ def corner(**change):
         wire_current=0.05,
         coil_lag=0.0,
         lag=0.0,
-        hold_gain=1.0,
+        pin_gain=1.0,
         pedestal=0.0,
         gain=4.0,
         offset_mv=0.0,
@@ -135,12 +135,32 @@ def test_lag_moves_the_samples_late():
     assert late[5] > early[5]
 
 
-def test_hold_scales_and_shifts_every_sample():
-    print("holding 0.9 of each sample with a 2 mV pedestal")
+def test_load_scales_and_pedestal_shifts_every_sample():
+    print("a coil load that keeps 0.9 of the ring, with a 2 mV gate step")
     plain = model.samples_mv(HEAD, corner())
-    held = model.samples_mv(HEAD, corner(hold_gain=0.9, pedestal=2e-3))
-    assert held == pytest.approx(0.9 * plain + 2.0)
-    assert model.calibrate(HEAD, corner(hold_gain=0.9, pedestal=2e-3)).tap == model.calibrate(HEAD, corner()).tap
+    loaded = model.samples_mv(HEAD, corner(pin_gain=0.9, pedestal=2e-3))
+    assert loaded == pytest.approx(0.9 * plain + 2.0)
+    assert model.calibrate(HEAD, corner(pin_gain=0.9, pedestal=2e-3)).tap == model.calibrate(HEAD, corner()).tap
+
+
+def test_field_scales_the_ring():
+    print("the ring at 20 uT is twice the ring at 10 uT, and inverts at -10 uT")
+    plain = model.samples_mv(HEAD, corner())
+    assert model.samples_mv(dataclasses.replace(HEAD, field=20.0), corner()) == pytest.approx(2 * plain)
+    assert model.samples_mv(dataclasses.replace(HEAD, field=-10.0), corner()) == pytest.approx(-plain)
+
+
+@pytest.mark.parametrize("shift", [0.3e-9, -0.2e-9])
+def test_time_offset_finds_a_shifted_sweep(shift):
+    print(f"fitting a sweep taken {shift * 1e9:+.1f} ns from the model's instants")
+    measured = model.samples_mv(HEAD, corner(), corner().instants + shift)
+    assert model.time_offset(HEAD, corner(), measured) == pytest.approx(shift, abs=2e-12)
+
+
+@pytest.mark.parametrize("measured, message", [([1.0] * 15, "16 finite"), ([float("nan")] * 16, "16 finite")])
+def test_time_offset_needs_a_whole_sweep(measured, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.time_offset(HEAD, corner(), measured)
 
 
 def test_success_follows_the_offset():
@@ -184,7 +204,7 @@ def test_spice_numbers(text, value):
     (dict(tap_delay=list(2e-9 - 1e-10 * np.arange(16))), "do not advance"),
     (dict(wire_rise=0.0), "wire_rise must be positive"),
     (dict(lag=-1e-12), "lag must not be negative"),
-    (dict(hold_gain=0.0), "hold_gain must be positive"),
+    (dict(pin_gain=0.0), "pin_gain must be positive"),
 ])
 def test_bad_corner_fails(change, message):
     print(f"building a corner that should fail with {message!r}")

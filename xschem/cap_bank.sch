@@ -48,7 +48,7 @@ C {lab_pin.sym} 240 230 0 0 {name=l18 lab=C1N_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=C1N3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 170 0 0 {name=l19 lab=C1N_T}
 C {lab_pin.sym} 360 230 0 0 {name=l20 lab=C1N_B}
-T {C2: 1.5 pF integrator feedback, four units} -100 320 0 0 0.25 0.25 {}
+T {C2: 3 pF integrator feedback, eight units, so C1/C2 = 1/2 keeps the loop's gain a frame near 0.5} -100 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C2P0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l25 lab=C2P_T}
 C {lab_pin.sym} 0 430 0 0 {name=l26 lab=C2P_B}
@@ -61,6 +61,18 @@ C {lab_pin.sym} 240 430 0 0 {name=l30 lab=C2P_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 400 0 0 {name=C2P3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 370 0 0 {name=l31 lab=C2P_T}
 C {lab_pin.sym} 360 430 0 0 {name=l32 lab=C2P_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 400 0 0 {name=C2P4 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 370 0 0 {name=l200 lab=C2P_T}
+C {lab_pin.sym} 480 430 0 0 {name=l201 lab=C2P_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=C2P5 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l202 lab=C2P_T}
+C {lab_pin.sym} 600 430 0 0 {name=l203 lab=C2P_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C2P6 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 370 0 0 {name=l204 lab=C2P_T}
+C {lab_pin.sym} 720 430 0 0 {name=l205 lab=C2P_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=C2P7 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 370 0 0 {name=l206 lab=C2P_T}
+C {lab_pin.sym} 840 430 0 0 {name=l207 lab=C2P_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C2N0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l37 lab=C2N_T}
 C {lab_pin.sym} 0 630 0 0 {name=l38 lab=C2N_B}
@@ -73,6 +85,18 @@ C {lab_pin.sym} 240 630 0 0 {name=l42 lab=C2N_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 600 0 0 {name=C2N3 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 570 0 0 {name=l43 lab=C2N_T}
 C {lab_pin.sym} 360 630 0 0 {name=l44 lab=C2N_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 600 0 0 {name=C2N4 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 570 0 0 {name=l208 lab=C2N_T}
+C {lab_pin.sym} 480 630 0 0 {name=l209 lab=C2N_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C2N5 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l210 lab=C2N_T}
+C {lab_pin.sym} 600 630 0 0 {name=l211 lab=C2N_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=C2N6 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l212 lab=C2N_T}
+C {lab_pin.sym} 720 630 0 0 {name=l213 lab=C2N_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 600 0 0 {name=C2N7 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 570 0 0 {name=l214 lab=C2N_T}
+C {lab_pin.sym} 840 630 0 0 {name=l215 lab=C2N_B}
 T {C2c: 375 fF = C1/4, calibration feedback, one unit} -100 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C2CP0 model=cap_mim_m3_1 W=13.54 L=13.54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l49 lab=C2CP_T}
