@@ -18,24 +18,26 @@ SEARCH_CASES = ROOT / "tests" / "cases" / "search"
 
 TAPS = model.TAPS
 WAIT_FRAMES = 24
-DRAWS = 2 * (TAPS - 1)
+WAIT_SLOTS = 8 * WAIT_FRAMES
+SEARCH_DECISIONS = TAPS - 1
+DRAWS = 3 * SEARCH_DECISIONS
 
 SEED = 20
 SEEDED_CASES = 240
 F_RES_SPREAD = 0.10
 OFFSET_SIGMA_MV = 3.0
+BACKGROUND_UT = 30.0
 PROGRESS_EVERY = 60
 
-# Sign-chain sequences with their answers worked by hand from the search rule: file, offset, tap, fail
-SIGN_CHAIN = [
-    ("ring_peak_tap2.txt", 0.0, 2, False),
-    ("peak_at_tap0.txt", 0.0, 0, True),
-    ("rising.txt", 0.0, 15, True),
-    ("peak_at_tap14.txt", 0.0, 14, False),
-    ("flat_start.txt", 0.0, 0, True),
-    ("no_ring.txt", -1.0, 15, True),
-    ("no_ring.txt", 1.0, 0, True),
-]
+# Ways to pulse RST_N in a case, numbered as the testbench reads them
+RESETS = {"none": 0, "wait": 1, "search": 2, "sensing": 3, "recal": 4}
+
+# RECAL pulse lengths in clock periods, from the shortest allowed to longer than any search
+RECAL_CLOCKS = (1, 2, 5, 40, 400)
+SHORT_RECAL_CLOCKS = 8
+
+# MANUAL held through the whole wait falls in the third frame of sensing
+MANUAL_AFTER_WAIT = WAIT_SLOTS + 16
 
 
 class BenchError(RuntimeError):
@@ -48,31 +50,61 @@ class Case:
     samples: list
     offset_mv: float
     noise_mv: list
+    reset_mode: str = "none"
     reset_frame: int = 0
+    release_high: bool = False
     manual_seed: int = 0
     tap_after: int = 0
+    manual_tap: int = -1
+    manual_fall: int = -1
+    manual_back: int = -1
+    sweep: bool = False
+    recal_outside: bool = False
+    recals: int = 0
+    recal_slot: int = 0
+    recal_clocks: int = 1
+    recal_samples: list = None
     known: tuple = None
     f_res: float = None
+    background_ut: float = None
+
+    @property
+    def skip(self):
+        """MANUAL stays high at every falling edge of the wait, so no power-on search runs."""
+        return self.manual_tap >= 0 and self.manual_fall >= WAIT_SLOTS
+
+    @property
+    def skip_tap(self):
+        """TAP_SET at the end of the wait; a sweep sets it to the frame's number at each FIRE."""
+        return WAIT_FRAMES % TAPS if self.sweep else self.manual_tap
 
     def line(self):
-        numbers = [repr(float(value)) for value in (*self.samples, *self.noise_mv)]
-        fields = [self.name, repr(float(self.offset_mv)), str(self.reset_frame), str(self.manual_seed),
-                  str(self.tap_after), *numbers]
-        return " ".join(fields)
+        recal_samples = self.samples if self.recal_samples is None else self.recal_samples
+        numbers = [repr(float(value)) for value in (*self.samples, *recal_samples, *self.noise_mv)]
+        settings = [RESETS.get(self.reset_mode, -1), self.reset_frame, int(self.release_high), self.manual_seed,
+                    self.tap_after, self.manual_tap, self.manual_fall, self.manual_back, int(self.sweep),
+                    int(self.recal_outside), self.recals, self.recal_slot, self.recal_clocks]
+        return " ".join([self.name, repr(float(self.offset_mv)), *map(str, settings), *numbers])
 
 
 @dataclasses.dataclass
 class Expected:
     tap: int
     fail: bool
-    decisions: list
+    done: bool
+    searches: int
     frames: int
+    decisions: list
+    wait: int = WAIT_FRAMES
 
 
 @dataclasses.dataclass
 class Result:
     tap: int
     fail: int
+    done: int
+    wait: int
+    searches: int
     frames: int
     decisions: list
     errors: list = dataclasses.field(default_factory=list)
@@ -103,33 +135,125 @@ def read_case(path):
     return values
 
 
-def expect(case):
-    """The model's answer, with the decisions before a reset pulse and the whole search after it.
-
-    Reset falls in HOLD of its frame, before that frame's STROBE, so the pairs that ended in earlier
-    frames have each used one noise draw, and the search after the reset takes the next.
-    """
+def check_case(case):
+    """Refuse a case that the testbench cannot run as the model reads it."""
+    problems = []
     if len(case.noise_mv) != DRAWS:
-        raise BenchError(f"{case.name}: {len(case.noise_mv)} noise draws, the bench needs {DRAWS}")
-    whole = model.search(case.samples, case.offset_mv, case.noise_mv)
-    if not case.reset_frame:
-        return Expected(whole.tap, whole.fail, list(whole.decisions), WAIT_FRAMES + 2 * len(whole.decisions))
+        problems.append(f"{len(case.noise_mv)} noise draws, the bench needs {DRAWS}")
+    if case.reset_mode not in RESETS:
+        problems.append(f"no reset mode {case.reset_mode!r}")
+    if (case.reset_mode == "none") != (case.reset_frame == 0):
+        problems.append("a reset needs its mode and its frame")
+    if case.manual_tap >= 0:
+        if case.manual_tap >= TAPS or case.manual_fall < 0:
+            problems.append("MANUAL needs a tap and the slot where it falls")
+        if case.manual_seed or case.reset_mode in ("wait", "search", "sensing"):
+            problems.append("MANUAL held from release goes with neither MANUAL moving at random nor a reset "
+                            "before the last sensing")
+        if case.manual_back >= 0 and not case.manual_fall < case.manual_back < WAIT_SLOTS:
+            problems.append("MANUAL may rise again only within the wait")
+    elif case.sweep or case.manual_back >= 0:
+        problems.append("a sweep or a dip of MANUAL needs MANUAL held from release")
+    if case.recal_outside and (case.reset_mode != "none" or (case.skip and case.recals)):
+        problems.append("RECAL outside sensing goes with no reset, nor with RECAL after a skip")
+    if not 0 <= case.recals <= 2 or case.recal_clocks < 1 or case.recal_slot < 0:
+        problems.append("RECAL needs 0 to 2 pulses of at least a clock period")
+    if case.recals == 2 and case.recal_clocks > SHORT_RECAL_CLOCKS:
+        problems.append(f"two RECAL pulses must each end within {SHORT_RECAL_CLOCKS} clock periods")
+    if case.reset_mode == "recal" and case.recals != 1:
+        problems.append("a reset in the RECAL search needs one RECAL")
+    if case.recal_samples is not None and len(case.recal_samples) != TAPS:
+        problems.append(f"{len(case.recal_samples)} RECAL samples, the search needs {TAPS}")
+    if problems:
+        raise BenchError(f"{case.name}: {'; '.join(problems)}")
 
-    last = WAIT_FRAMES + 2 * len(whole.decisions)
-    if not WAIT_FRAMES < case.reset_frame <= last:
-        raise BenchError(f"{case.name}: reset in frame {case.reset_frame} falls outside the search, "
-                         f"frames {WAIT_FRAMES + 1} to {last}")
-    before = (case.reset_frame - WAIT_FRAMES - 1) // 2
-    after = model.search(case.samples, case.offset_mv, case.noise_mv[before:])
-    return Expected(after.tap, after.fail, list(whole.decisions[:before]) + list(after.decisions),
-                    WAIT_FRAMES + 2 * len(after.decisions))
+
+class Timeline:
+    """The decisions, frames and searches of a case as the model runs them, with the draws in order."""
+
+    def __init__(self, case):
+        self.case = case
+        self.used = 0
+        self.decisions = []
+        self.frames = 0
+        self.searches = 0
+
+    def search(self, samples, previous_tap=None):
+        found = model.search(samples, self.case.offset_mv, self.case.noise_mv[self.used:], previous_tap)
+        if self.used + len(found.decisions) > DRAWS:
+            raise BenchError(f"{self.case.name}: the case needs more than {DRAWS} noise draws")
+        return found
+
+    def finish(self, found):
+        self.used += len(found.decisions)
+        self.decisions += found.decisions
+        self.frames += 2 * len(found.decisions)
+        self.searches += 1
+        return found
+
+    def cut(self, found, frame, first):
+        """A search that a reset cuts in HOLD of its frame, before that frame's STROBE."""
+        last = first + 2 * len(found.decisions) - 1
+        if not first <= frame <= last:
+            raise BenchError(f"{self.case.name}: reset in frame {frame} falls outside the search, "
+                             f"frames {first} to {last}")
+        before = (frame - first) // 2
+        self.used += before
+        self.decisions += found.decisions[:before]
+        self.frames += frame - first + 1
+        self.searches += 1
+
+
+def expect(case):
+    """The model's answer for a case, mode by mode.
+
+    A reset restarts the wait and the power-on search on the next draws. Every power-on search
+    takes the case's samples, and every RECAL search its RECAL samples.
+    """
+    check_case(case)
+    line = Timeline(case)
+    recal_samples = case.samples if case.recal_samples is None else case.recal_samples
+
+    # Wait, then the power-on search or the skip
+    if case.reset_mode == "wait" and not 1 <= case.reset_frame <= WAIT_FRAMES:
+        raise BenchError(f"{case.name}: reset in frame {case.reset_frame} falls outside the wait, "
+                         f"frames 1 to {WAIT_FRAMES}")
+    if case.skip:
+        tap, fail, done = case.skip_tap, False, False
+    else:
+        found = line.search(case.samples)
+        if case.reset_mode == "search":
+            line.cut(found, case.reset_frame, WAIT_FRAMES + 1)
+            found = line.search(case.samples)
+        line.finish(found)
+        tap, fail, done = found.tap, found.fail, True
+
+    # Reset in sensing
+    if case.reset_mode == "sensing":
+        if case.reset_frame < 1:
+            raise BenchError(f"{case.name}: a reset in sensing needs a frame after sensing starts")
+        found = line.finish(line.search(case.samples))
+        tap, fail, done = found.tap, found.fail, True
+
+    # RECAL searches, each from the tap kept before it
+    for _ in range(case.recals):
+        found = line.search(recal_samples, previous_tap=tap)
+        if case.reset_mode == "recal":
+            line.cut(found, case.reset_frame, 1)
+            found = line.finish(line.search(case.samples))
+        else:
+            line.finish(found)
+        tap, fail, done = found.tap, found.fail, True
+
+    return Expected(tap, fail, done, line.searches, line.frames, line.decisions)
 
 
 def seeded_cases(count=SEEDED_CASES, seed=SEED):
-    """Heads within the f_res spread with drawn offsets and noise.
+    """Heads within the f_res spread with drawn offsets, noise and release phases.
 
-    Half the cases pulse reset during the search and half move MANUAL and TAP_SET, so one case in
-    four does both.
+    The cases take eight kinds in turn: plain, reset in the search, MANUAL and TAP_SET moving,
+    both, one RECAL, two RECALs, a reset in the RECAL search, and a reset in sensing before a
+    RECAL. Every RECAL search runs under a background field drawn evenly within +-30 uT.
     """
     rng = np.random.default_rng(seed)
     head = model.Head.from_deck()
@@ -140,32 +264,122 @@ def seeded_cases(count=SEEDED_CASES, seed=SEED):
         f_res = head.f_res * (1 + F_RES_SPREAD * rng.uniform(-1, 1))
         offset = corner.offset_mv + OFFSET_SIGMA_MV * rng.standard_normal()
         noise = noise_sigma_mv * rng.standard_normal(DRAWS)
-        samples = model.samples_mv(dataclasses.replace(head, f_res=f_res), corner)
-        case = Case(f"seeded_{index:03d}", [float(value) for value in samples], float(offset),
-                    [float(value) for value in noise], f_res=f_res)
-        whole = expect(case)
-        if index % 4 in (1, 3):
-            case.reset_frame = WAIT_FRAMES + 1 + int(rng.integers(0, 2 * len(whole.decisions)))
-        if index % 4 in (2, 3):
+        background = float(rng.uniform(-BACKGROUND_UT, BACKGROUND_UT))
+        samples = [float(value) for value in model.samples_mv(dataclasses.replace(head, f_res=f_res), corner)]
+        case = Case(f"seeded_{index:03d}", samples, float(offset), [float(value) for value in noise],
+                    release_high=bool(rng.integers(0, 2)), f_res=f_res)
+        kind = index % 8
+        first = expect(case)
+        if kind in (1, 3):
+            case.reset_mode = "search"
+            case.reset_frame = WAIT_FRAMES + 1 + int(rng.integers(0, 2 * len(first.decisions)))
+        if kind in (2, 3):
             case.manual_seed = int(rng.integers(1, 2 ** 31))
+        if kind >= 4:
+            case.recals = 2 if kind == 5 else 1
+            case.recal_samples = model.under_field(samples, background)
+            case.background_ut = background
+            case.recal_slot = int(rng.integers(0, 16))
+            lengths = RECAL_CLOCKS[:3] if kind == 5 else RECAL_CLOCKS
+            case.recal_clocks = int(lengths[int(rng.integers(0, len(lengths)))])
+        if kind == 6:
+            recal = model.search(case.recal_samples, case.offset_mv, case.noise_mv[len(first.decisions):],
+                                 first.tap)
+            case.reset_mode = "recal"
+            case.reset_frame = 1 + int(rng.integers(0, 2 * len(recal.decisions)))
+        if kind == 7:
+            case.reset_mode = "sensing"
+            case.reset_frame = 1 + int(rng.integers(0, 4))
         case.tap_after = (expect(case).tap + int(rng.integers(1, TAPS))) % TAPS
         cases.append(case)
     return cases
 
 
-def sign_chain_cases(folder=SEARCH_CASES):
-    """The sign chain's sequences, each plain, then the nominal ring with a reset pulse and with MANUAL moving."""
-    cases = []
-    for file, offset, tap, fail in SIGN_CHAIN:
-        samples = read_case(Path(folder) / file)
-        name = f"{Path(file).stem}_offset_{offset:+g}mV" if offset else Path(file).stem
-        cases.append(Case(name, samples, offset, [0.0] * DRAWS, tap_after=(tap + 8) % TAPS, known=(tap, fail)))
+def with_known(case, tap, fail, done=True):
+    """Give a case its answer worked by hand, and a TAP_SET that differs from it."""
+    case.known = (tap, fail, done)
+    case.tap_after = (tap + 8) % TAPS
+    return case
 
-    ring = cases[0]
-    for pulse in range(WAIT_FRAMES + 1, WAIT_FRAMES + 7):
-        cases.append(dataclasses.replace(ring, name=f"{ring.name}_reset_frame_{pulse}", reset_frame=pulse))
+
+def sign_chain_cases(folder=SEARCH_CASES):
+    """The sign chain's sequences and every change of mode, each with its answer worked by hand.
+
+    One power-on case comes first for each file, then the modes on the nominal ring, whose
+    power-on search keeps tap 2.
+    """
+    def case(file, offset=0.0, suffix=None, **settings):
+        name = Path(file).stem + (f"_offset_{offset:+g}mV" if offset else "") + (f"_{suffix}" if suffix else "")
+        return Case(name, read_case(Path(folder) / file), offset, [0.0] * DRAWS, **settings)
+
+    ring = "ring_peak_tap2.txt"
+    nominal = read_case(Path(folder) / ring)
+    inverted = model.under_field(nominal, -BACKGROUND_UT)
+    stronger = model.under_field(nominal, BACKGROUND_UT)
+    flat = model.under_field(nominal, -model.CALIBRATION_UT)
+    cases = [
+        with_known(case(ring), 2, False),
+        with_known(case("peak_at_tap0.txt"), 0, True),
+        with_known(case("rising.txt"), 15, True),
+        with_known(case("peak_at_tap14.txt"), 14, False),
+        with_known(case("flat_start.txt"), 0, True),
+        with_known(case("no_ring.txt", -1.0), 15, True),
+        with_known(case("no_ring.txt", 1.0), 0, True),
+    ]
+
+    # Release in both clock phases, and reset in each mode
+    for phase, high in (("low", False), ("high", True)):
+        cases.append(with_known(case(ring, suffix=f"release_{phase}", release_high=high), 2, False))
+        cases.append(with_known(case(ring, suffix=f"reset_wait_{phase}", reset_mode="wait", reset_frame=10,
+                                     release_high=high), 2, False))
+    for frame in range(WAIT_FRAMES + 1, WAIT_FRAMES + 7):
+        cases.append(with_known(case(ring, suffix=f"reset_frame_{frame}", reset_mode="search", reset_frame=frame,
+                                     release_high=frame % 2 == 0), 2, False))
+    cases.append(with_known(case(ring, suffix="reset_sensing", reset_mode="sensing", reset_frame=2), 2, False))
+    cases.append(with_known(case(ring, suffix="reset_recal", reset_mode="recal", reset_frame=3, recals=1,
+                                 recal_samples=inverted, release_high=True), 2, False))
+
+    # MANUAL and TAP_SET moving through the wait and the search
     for seed in (1, 77, 4099):
-        cases.append(dataclasses.replace(ring, name=f"{ring.name}_manual_{seed}", manual_seed=seed))
+        cases.append(with_known(case(ring, suffix=f"manual_{seed}", manual_seed=seed), 2, False))
+
+    # MANUAL through the whole wait skips the search, and any fall within it gives the search
+    cases += [
+        with_known(case(ring, suffix="skip", manual_tap=5, manual_fall=MANUAL_AFTER_WAIT), 5, False, False),
+        with_known(case(ring, suffix="skip_release_high", manual_tap=11, manual_fall=WAIT_SLOTS,
+                        release_high=True), 11, False, False),
+        with_known(case(ring, suffix="manual_falls_in_last_slot", manual_tap=5, manual_fall=WAIT_SLOTS - 1),
+                   2, False),
+        with_known(case(ring, suffix="manual_dips", manual_tap=9, manual_fall=100, manual_back=101), 2, False),
+        with_known(case(ring, suffix="sweep_then_search", manual_tap=0, manual_fall=WAIT_SLOTS - 6, sweep=True),
+                   2, False),
+        with_known(case(ring, suffix="sweep_then_skip", manual_tap=0, manual_fall=MANUAL_AFTER_WAIT, sweep=True),
+                   WAIT_FRAMES % TAPS, False, False),
+    ]
+
+    # RECAL with either lobe sign, on a flat ring, after a skip and outside sensing
+    cases += [
+        with_known(case(ring, suffix="recal_minus_30uT", recals=1, recal_samples=inverted), 2, False),
+        with_known(case(ring, suffix="recal_plus_30uT", recals=1, recal_samples=stronger, recal_slot=6,
+                        release_high=True), 2, False),
+        with_known(case(ring, suffix="recal_twice", recals=2, recal_samples=inverted, recal_slot=7,
+                        recal_clocks=2), 2, False),
+        with_known(case(ring, suffix="recal_long", recals=1, recal_samples=inverted, recal_slot=3,
+                        recal_clocks=400), 2, False),
+        with_known(case("peak_at_tap14.txt", 1.0, "recal_minus_10uT", recals=1, recal_samples=flat), 14, True),
+        with_known(case("peak_at_tap14.txt", -1.0, "recal_minus_10uT", recals=1, recal_samples=flat), 14, True),
+        with_known(case(ring, suffix="recal_rising", recals=1, recal_samples=read_case(Path(folder) / "rising.txt")),
+                   2, True),
+        with_known(case(ring, suffix="recal_past_peak", recals=1,
+                        recal_samples=read_case(Path(folder) / "peak_at_tap0.txt")), 8, False),
+        with_known(case(ring, suffix="skip_then_recal", manual_tap=9, manual_fall=MANUAL_AFTER_WAIT, recals=1,
+                        recal_samples=stronger, recal_slot=20), 2, False),
+        with_known(case(ring, 1.0, "skip_then_flat_recal", manual_tap=9, manual_fall=MANUAL_AFTER_WAIT, recals=1,
+                        recal_samples=flat, recal_slot=20), 9, True),
+        with_known(case(ring, suffix="recal_outside_sensing", recal_outside=True), 2, False),
+        with_known(case(ring, suffix="skip_recal_outside_sensing", manual_tap=4, manual_fall=MANUAL_AFTER_WAIT,
+                        recal_outside=True), 4, False, False),
+    ]
     return cases
 
 
@@ -177,10 +391,13 @@ def write_cases(path, cases):
     names = [case.name for case in cases]
     if len(set(names)) != len(names):
         raise BenchError("two cases share a name")
+    for case in cases:
+        check_case(case)
     Path(path).write_text(f"cases {len(cases)}\n" + "".join(case.line() + "\n" for case in cases))
 
 
-CASE_LINE = re.compile(r"case (\S+) tap=(-?\d+) fail=(-?\d+) frames=(-?\d+) decisions=([01]+|-)")
+CASE_LINE = re.compile(r"case (\S+) tap=(-?\d+) fail=(-?\d+) done=(-?\d+) wait=(-?\d+) searches=(-?\d+) "
+                       r"frames=(-?\d+) decisions=([01]+|-)")
 ERROR_LINE = re.compile(r"error (\S+) (.+)")
 POWERUP_LINE = re.compile(r"reset powerup_unknowns=(\d+)")
 UNKNOWN_LINE = re.compile(r"reset unknown (\S+) at .+")
@@ -204,8 +421,8 @@ def parse(lines, names):
             name = match.group(1)
             if name not in known or name in results:
                 raise BenchError(f"line {number}: result for an unknown or repeated case: {line!r}")
-            decisions = [] if match.group(5) == "-" else [bit == "1" for bit in match.group(5)]
-            results[name] = Result(int(match.group(2)), int(match.group(3)), int(match.group(4)), decisions)
+            decisions = [] if match.group(8) == "-" else [bit == "1" for bit in match.group(8)]
+            results[name] = Result(*(int(match.group(index)) for index in range(2, 8)), decisions)
         elif match := ERROR_LINE.fullmatch(line):
             if match.group(1) not in known:
                 raise BenchError(f"line {number}: error for an unknown case: {line!r}")
@@ -243,17 +460,23 @@ def parse(lines, names):
 def judge(case, expected, result):
     """Reasons why a case fails; none if it passes."""
     reasons = list(result.errors)
-    if case.known is not None and (expected.tap, expected.fail) != tuple(case.known):
-        reasons.append(f"the model gives tap {expected.tap} fail {int(expected.fail)}, "
-                       f"the sign chain tap {case.known[0]} fail {int(case.known[1])}")
+    if case.known is not None and (expected.tap, expected.fail, expected.done) != tuple(case.known):
+        reasons.append(f"the model gives tap {expected.tap} fail {int(expected.fail)} done {int(expected.done)}, "
+                       f"the sign chain tap {case.known[0]} fail {int(case.known[1])} done {int(case.known[2])}")
     if result.tap != expected.tap:
         reasons.append(f"tap {result.tap}, model {expected.tap}")
     if result.fail != int(expected.fail):
         reasons.append(f"CAL_FAIL {result.fail}, model {int(expected.fail)}")
+    if result.done != int(expected.done):
+        reasons.append(f"CAL_DONE {result.done}, model {int(expected.done)}")
+    if result.wait != expected.wait:
+        reasons.append(f"the last wait lasted {result.wait} frames, not {expected.wait}")
+    if result.searches != expected.searches:
+        reasons.append(f"{result.searches} searches, model {expected.searches}")
     if result.decisions != expected.decisions:
         reasons.append(f"decisions {bits(result.decisions)}, model {bits(expected.decisions)}")
     if result.frames != expected.frames:
-        reasons.append(f"CAL_DONE in frame {result.frames}, model {expected.frames}")
+        reasons.append(f"{result.frames} search frames, model {expected.frames}")
     return reasons
 
 

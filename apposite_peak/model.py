@@ -197,23 +197,49 @@ def decide(samples, tap, offset_mv=0.0, noise_mv=0.0):
     return bool(samples[tap + 1] - samples[tap] + noise_mv > offset_mv)
 
 
-def search(samples, offset_mv=0.0, noise_mv=()):
-    """Step k from zero while COMP is 1, decision by decision.
+def search(samples, offset_mv=0.0, noise_mv=(), previous_tap=None):
+    """Step k from zero decision by decision, as the logic does at power-on or after RECAL.
 
-    A first decision of 0 means no rise was seen, so tap 0 is kept with a fail. A search that never
-    sees COMP fall keeps tap 15 with a fail. noise_mv holds one draw for each decision in turn.
+    At power-on (no previous_tap) k steps while COMP is 1 and the first 0 keeps tap k. A first
+    decision of 0 means no rise was seen, so tap 0 is kept with a fail, and a search that never
+    sees COMP fall keeps tap 15 with a fail.
+
+    A RECAL search (previous_tap given) takes its first decision as the lobe's sign. After a first
+    0 the ring is inverted, and k steps while COMP is 0 and stops at the first 1. A RECAL search
+    that sees no change of sign by tap 15 keeps previous_tap with a fail. noise_mv holds one draw
+    for each decision in turn.
     """
     if len(samples) != TAPS:
         raise ValueError(f"the search needs {TAPS} samples, got {len(samples)}")
+    if previous_tap is not None and not 0 <= previous_tap < TAPS:
+        raise ValueError(f"the previous tap must lie in 0 to {TAPS - 1}, got {previous_tap}")
     noise = list(noise_mv)
     decisions = []
+    toward_peak = True
     for tap in range(TAPS - 1):
         draw = noise[tap] if tap < len(noise) else 0.0
         comp = decide(samples, tap, offset_mv, draw)
         decisions.append(comp)
-        if not comp:
+        if previous_tap is not None and tap == 0:
+            toward_peak = comp
+        elif comp != toward_peak:
             return Search(tap=tap, fail=tap == 0, decisions=decisions)
+    if previous_tap is not None:
+        return Search(tap=previous_tap, fail=True, decisions=decisions)
     return Search(tap=TAPS - 1, fail=True, decisions=decisions)
+
+
+# Field that the bench applies while the logic calibrates, uT
+CALIBRATION_UT = 10.0
+
+
+def under_field(samples, background_ut, calibration_ut=CALIBRATION_UT):
+    """Samples of a ring under the calibration field plus a background, mV.
+
+    The ring scales with the total field. The pedestal scales with it here too, which leaves the
+    search unchanged, since every decision takes the difference of two samples.
+    """
+    return [float(value) * (calibration_ut + background_ut) / calibration_ut for value in samples]
 
 
 def calibrate(head, corner):

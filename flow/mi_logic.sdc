@@ -19,8 +19,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Settings
-# MANUAL and TAP_SET come from registers outside on the rising edge and are read at mid-s7, so the outside may take 20 ns.
-set settings [get_ports {MANUAL TAP_SET[*]}]
+# MANUAL, TAP_SET and RECAL come from registers outside on the rising edge and are read on falling edges,
+# so the outside may take 20 ns. RECAL may also come from outside the clock domain, since it passes two flops
+# before it is used.
+set settings [get_ports {RECAL MANUAL TAP_SET[*]}]
 set_input_delay -clock CLK -max 20 $settings
 set_input_delay -clock CLK -min 0 $settings
 
@@ -30,13 +32,14 @@ set_input_delay -clock CLK -max 12 [get_ports COMP]
 set_input_delay -clock CLK -min 0 [get_ports COMP]
 
 # Reset
-# RST_N is released at any time against CLK, so it gets no hold check and a 5 ns bound to every register.
+# RST_N is released at any time against CLK, so it gets no hold check and a 5 ns bound to the two flops
+# that synchronise it.
 set_false_path -hold -from [get_ports RST_N]
 set_max_delay 5 -ignore_clock_latency -from [get_ports RST_N]
 
 # Phases
 # Each phase must switch within 5 ns of the clock edge that moves it, so that every sampler window keeps its length.
-set phases [get_ports {FIRE SW HOLD AMP RST2 POL STROBE CE CMCLK}]
+set phases [get_ports {FIRE SW HOLD AMP RST2 POL STROBE CE CMCLK FB}]
 set phase_delay [expr {$clk_period / 2 - 5}]
 set_output_delay -clock CLK -max $phase_delay $phases
 set_output_delay -clock CLK -max $phase_delay -clock_fall -add_delay $phases
