@@ -500,7 +500,7 @@ def compile_bench(folder, rtl=RTL, testbench=TESTBENCH):
 
 def run(folder, cases, rtl=RTL, testbench=TESTBENCH, on_line=None):
     """Run the cases in Icarus after the reset test, and return what the testbench reported."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     case_path = folder / "logic_cases.txt"
     log_path = folder / "logic_tb.log"

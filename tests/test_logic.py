@@ -399,3 +399,10 @@ def test_bench_catches_a_fault(icarus, tmp_path, fault):
     reasons = logic.judge(case, logic.expect(case), outcome.results[name])
     print(f"{name}: {reasons}")
     assert any(reason in text for text in reasons)
+
+
+def test_relative_folder_runs(icarus, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    outcome = logic.run("run", [])
+    print(f"reset_unknowns {outcome.reset_unknowns} from a relative folder")
+    assert outcome.reset_unknowns == 0
