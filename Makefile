@@ -12,7 +12,7 @@ CHANNEL_SIM := build/signoff/mi_channel.sim.channel/spec
 RUN := build/signoff/mi_channel/spec
 PY_PACKAGES := "numpy>=2.0" "matplotlib>=3.8" "pytest>=8"
 
-.PHONY: all base deps netlist rtl layout flow build channel signoff crossings plots plots-layout pytest pending test clean
+.PHONY: all base deps netlist rtl layout flow build channel signoff crossings linearity plots plots-layout pytest pending test clean
 
 all: build
 
@@ -132,3 +132,7 @@ clean:
 # Run the blocks' shortest benches at the corner crossings, outside CI
 crossings: build
 	signoff run crossings/crossings.toml
+
+# Run the sensing loop's field staircase at tt, outside CI
+linearity: build
+	signoff sim linearity/linearity.toml linearity --corner tt

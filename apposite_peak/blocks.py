@@ -20,7 +20,12 @@ DECKS = {
     "offset": "benches/offset.spice",
     "noise": "benches/noise.spice",
     "jitter": "benches/jitter.spice",
+    "fbbuf": "benches/fb_buffer.spice",
 }
+
+# The channel model's decks, and the loop model's, which adds the feedback buffer's gain
+MODEL_DECKS = ("taps", "frontend", "gain", "offset", "noise", "jitter")
+LOOP_DECKS = MODEL_DECKS + ("fbbuf",)
 
 FATAL = ("error", "fatal", "timestep too small", "simulation(s) aborted", "unable to open", "too few parameters",
          "too many parameters", "no such command", "undefined parameter")
@@ -91,7 +96,7 @@ def run_deck(folder, name, header, netlist):
     return text
 
 
-def run_decks(folder, header, netlist, names=tuple(DECKS), workers=1):
+def run_decks(folder, header, netlist, names=MODEL_DECKS, workers=1):
     """Run the decks, a few at a time, and return their logs by name."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {name: pool.submit(run_deck, folder, name, header, netlist) for name in names}
@@ -201,11 +206,13 @@ def frontend(table, vdd):
     }
 
 
-def corner(folder, header, netlist, vdd, workers=1):
-    """Run every block deck at the bench's corner and give the model its figures."""
-    logs = run_decks(folder, header, netlist, workers=workers)
+def corner(folder, header, netlist, vdd, workers=1, names=MODEL_DECKS):
+    """Run the block decks at the bench's corner and give the model its figures, the front end's
+    measurements and every deck's log."""
+    logs = run_decks(folder, header, netlist, names=names, workers=workers)
     table = waves.read_table(Path(folder) / "frontend" / "frontend.txt", FRONTEND_TRACES)
     wire = frontend(table, vdd)
+    wire["r_fb"] = one(logs["frontend"], "r_fb_ohm")
     source = {name: DECKS[name] for name in DECKS}
     return model.Corner(
         tap_delay=tap_delays(logs["taps"]),
@@ -234,4 +241,4 @@ def corner(folder, header, netlist, vdd, workers=1):
             "noise_uv": source["noise"],
             "jitter": source["jitter"],
         },
-    ), wire
+    ), wire, logs

@@ -16,7 +16,7 @@ FRAME = 8 * SLOT
 TAPS = 16
 
 RESET_RELEASE = 1.515e-6
-FIRST_FRAME = 1.5626e-6
+FIRST_FRAME = 1.6251e-6
 SWEEP_FIRST_FRAME = 4
 WAIT_FRAMES = 24
 
@@ -289,12 +289,10 @@ def stimulus(vdd):
     return {bit: pwl(points) for bit, points in setting.items()}, pwl(manual)
 
 
-def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
-    settings, manual = stimulus(vdd)
-    stop = FIRST_FRAME + FRAMES * FRAME
-    traces = " ".join(column_names())
-    lines = [
-        "MI channel from a supply ramp",
+def circuit(title, header, netlist, cosim, vdd, vdd_drv, manual, settings, field):
+    """The channel from a supply ramp, with its head, inputs and field, up to the control block."""
+    return [
+        title,
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{ROOT / "spice" / name}"' for name in SPICE_LEVELS),
@@ -324,11 +322,22 @@ def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
         "+ wire coil_p coil_n tap3 tap2 tap1 tap0 cal_done cal_fail vout_p vout_n mi_channel",
         "vwire wire wire_head 0",
         "xhead wire_head coil_p coil_n field 0 mi_head",
-        "",
-        "* Apply the calibration field while FB is low, and no field once the channel senses",
-        f"bfield field 0 v = {model.CALIBRATION_FIELD:g} * (1 - v({ANALOG}.fb) / {vdd})",
         "cout_p vout_p 0 50f",
         "cout_n vout_n 0 50f",
+        "",
+        *field,
+    ]
+
+
+def deck(header, netlist, cosim, vdd, vdd_drv, table_path):
+    settings, manual = stimulus(vdd)
+    stop = FIRST_FRAME + FRAMES * FRAME
+    traces = " ".join(column_names())
+    field = [
+        "* Apply the calibration field while FB is low, and no field once the channel senses",
+        f"bfield field 0 v = {model.CALIBRATION_FIELD:g} * (1 - v({ANALOG}.fb) / {vdd})",
+    ]
+    lines = circuit("MI channel from a supply ramp", header, netlist, cosim, vdd, vdd_drv, manual, settings, field) + [
         "",
         "* Delay CAL_DONE by a few frames to end the run",
         "rlate cal_done late 1meg",
@@ -369,10 +378,13 @@ def run(folder, header, netlist, cosim, vdd, vdd_drv):
           f"log in {log_path}", flush=True)
     code, cpu = blocks.ngspice(deck_path, folder, log_path)
     print(f"channel: ngspice used {cpu:.0f} s of CPU", flush=True)
-    errors = blocks.ngspice_errors(log_path.read_text(errors="replace"))
+    text = log_path.read_text(errors="replace")
+    errors = blocks.ngspice_errors(text)
     if code != 0 or errors:
         raise BenchError(f"ngspice failed ({errors[0] if errors else f'exit {code}'}); see {log_path}")
-    return rename(waves.read_table(table_path, column_names()))
+    table = rename(waves.read_table(table_path, column_names()))
+    print(f"channel_time_points = {len(table['time'])}", flush=True)
+    return table
 
 
 def report(result):
@@ -435,9 +447,9 @@ def main():
             decks = pool.submit(blocks.corner, folder / "blocks", header, netlist, vdd)
             table = run(folder, header, netlist, cosim, vdd, vdd_drv)
             frames = split_frames(table, vdd)
-            print(f"channel: measured {len(frames)} frames", flush=True)
+            print(f"channel_frames = {len(frames)}", flush=True)
             result = figures(frames, table, vdd, vdd_drv, logic_power_mw, head.r_wire)
-            corner, _ = decks.result()
+            corner, _, _ = decks.result()
 
         model_bench.report_parameters(corner)
         predicted = model_bench.predict(head, corner)

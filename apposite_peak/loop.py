@@ -12,6 +12,8 @@ F_FRAME = 2e6
 RANGE = 50.0                    # full-scale field, uT
 OUT_LIMITS = (-0.4, 0.4)        # VOUT_P - VOUT_N at full scale, 0.2 V a side about VCML
 STAIRCASE = (-50.0, -25.0, 0.0, 25.0, 50.0)
+NOMINAL_R_COIL = model.Head().r_coil
+R_FB = 380.0                    # the channel's feedback resistor a side, ohm
 SETTLED = 0.01                  # recovery criterion, share of the final value
 SPREAD = 0.2                    # head spread of beta and R_coil, either way
 
@@ -148,16 +150,9 @@ class Loop:
         return 100 * (1 - self.dc_gain)
 
     def bandwidth(self):
-        """Exact -3 dB frequency of H(z) = a / (z - p) against its DC gain.
-
-        |e^jw - p|^2 = 2 (1 - p)^2 gives cos w = (1 + p^2 - 2 (1 - p)^2) / (2 p), and f = w f_frame / 2 pi.
-        """
+        """Exact -3 dB frequency of H(z) = a / (z - p) against its DC gain."""
         self.settling()
-        p = self.pole
-        cosine = (1 + p * p - 2 * (1 - p) ** 2) / (2 * p) if p != 0 else math.inf
-        if not -1 <= cosine <= 1:
-            raise LoopError(f"at a = {self.a:.4g} the response stays within 3 dB up to f_frame / 2")
-        return math.acos(cosine) * self.f_frame / (2 * math.pi)
+        return bandwidth_for(self.a, self.retention, self.f_frame)
 
     def bandwidth_approx(self):
         """Small-a bandwidth, a f_frame / 2 pi."""
@@ -196,6 +191,21 @@ class Loop:
         return max(1, math.ceil(math.log(share) / math.log(abs(self.pole))))
 
 
+def bandwidth_for(a, retention=1.0, f_frame=F_FRAME):
+    """Exact -3 dB frequency of H(z) = a / (z - p), p = r - a, against its DC gain.
+
+    |e^jw - p|^2 = 2 (1 - p)^2 gives cos w = (1 + p^2 - 2 (1 - p)^2) / (2 p), and f = w f_frame / 2 pi.
+    """
+    a = _finite("a", a)
+    p = retention - a
+    if not a > 0 or not abs(p) < 1:
+        raise LoopError(f"the loop with a = {a:.4g} and r = {retention:.4g} does not settle")
+    cosine = (1 + p * p - 2 * (1 - p) ** 2) / (2 * p) if p != 0 else math.inf
+    if not -1 <= cosine <= 1:
+        raise LoopError(f"at a = {a:.4g} the response stays within 3 dB up to f_frame / 2")
+    return math.acos(cosine) * f_frame / (2 * math.pi)
+
+
 def _fields(fields):
     try:
         values = np.asarray(fields, float)
@@ -217,13 +227,16 @@ def _tap(tap):
 def sensitivities(head, corner, r_fb):
     """S_k at every tap, mV per uT at the pins.
 
-    The sample at 1 uT less the sample at 0 uT, so that the field-free pedestal stays out of S,
-    times the share 2 R_fb / R_loop of the ring that reaches the pins across R_fb.
+    The sample at 1 uT less the sample at 0 uT, so that the field-free pedestal stays out of S.
+    The corner's pin_gain holds the share 2 R_fb / R_loop of the ring that reaches the pins with
+    the channel's R_fb and the nominal coil, so another R_fb or R_coil scales it by the ratio of
+    the two shares.
     """
     r_fb = _finite("r_fb", r_fb)
     if not r_fb > 0:
         raise LoopError(f"r_fb must be positive, got {r_fb}")
-    share = 2 * r_fb / (2 * r_fb + head.r_coil)
+    nominal = 2 * R_FB / (2 * R_FB + NOMINAL_R_COIL)
+    share = 2 * r_fb / (2 * r_fb + head.r_coil) / nominal
     one = model.samples_mv(dataclasses.replace(head, field=1.0), corner)
     zero = model.samples_mv(dataclasses.replace(head, field=0.0), corner)
     return (one - zero) * share

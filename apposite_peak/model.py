@@ -315,7 +315,7 @@ def typical_corner():
         wire_current=0.0529,
         coil_lag=0.037e-9,
         lag=0.064e-9,
-        pin_gain=0.999,
+        pin_gain=0.95,
         pedestal=0.0,
         gain=3.99,
         offset_mv=0.5,

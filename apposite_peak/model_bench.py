@@ -53,7 +53,7 @@ def main():
         folder = Path(blocks.environment("SIGNOFF_DIR"))
         vdd = float(blocks.environment("SIGNOFF_VDD"))
         head = model.Head.from_deck()
-        corner, _ = blocks.corner(folder, blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST"),
+        corner, _, _ = blocks.corner(folder, blocks.environment("SIGNOFF_HEADER"), blocks.environment("SIGNOFF_NETLIST"),
                                   vdd, workers=3)
         report_parameters(corner)
         result = predict(head, corner)

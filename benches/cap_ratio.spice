@@ -1,4 +1,4 @@
-Capacitor bank ratio C1 over C2c at the top plates
+Capacitor bank ratios C1 over C2c and C1 over C2 at the top plates
 
 * Port order of cap_bank
 * C1P_T C1P_B C1N_T C1N_B C2P_T C2P_B C2N_T C2N_B C2CP_T C2CP_B C2CN_T C2CN_B C0P_T C0P_B C0N_T C0N_B VSS
@@ -18,6 +18,12 @@ xc1n 0 0 c1n_t drive 0 0 0 0 0 0 0 0 0 0 0 0 0 cap_bank
 vc1n c1n_t 0 0
 xc2cn 0 0 0 0 0 0 0 0 0 0 c2cn_t drive 0 0 0 0 0 cap_bank
 vc2cn c2cn_t 0 0
+
+* C2 alone, each side
+xc2p 0 0 0 0 c2p_t drive 0 0 0 0 0 0 0 0 0 0 0 cap_bank
+vc2p c2p_t 0 0
+xc2n 0 0 0 0 0 0 c2n_t drive 0 0 0 0 0 0 0 0 0 cap_bank
+vc2n c2n_t 0 0
 
 * Calibration amplifier connections
 * In calibration the summing node of a side joins the tops of C1 and C2c with both plates of C0, the
@@ -43,6 +49,10 @@ let c1n_ff = imag(i(vc1n)) * scale
 let c2cn_ff = imag(i(vc2cn)) * scale
 let ratio_p = c1p_ff / c2cp_ff
 let ratio_n = c1n_ff / c2cn_ff
+let c2p_ff = imag(i(vc2p)) * scale
+let c2n_ff = imag(i(vc2n)) * scale
+let integrator_p = c1p_ff / c2p_ff
+let integrator_n = c1n_ff / c2n_ff
 
 * Take the gain from the summing-node charges
 let gain_p = imag(i(vinput_p)) / imag(i(vfeedback_p))
@@ -57,5 +67,9 @@ echo "c1_c2c_ratio = $&ratio_p"
 echo "c1_c2c_ratio = $&ratio_n"
 echo "calibration_gain = $&gain_p"
 echo "calibration_gain = $&gain_n"
+echo "c2p_ff = $&c2p_ff"
+echo "c2n_ff = $&c2n_ff"
+echo "integrator_gain = $&integrator_p"
+echo "integrator_gain = $&integrator_n"
 .endc
 .end

@@ -18,10 +18,17 @@ vwire wire wire_head 0
 xhead wire_head coil_p coil_n field 0 mi_head
 vfield field 0 10
 
-* Hold the coil at the sampling reference
+* Load the coil as the channel does
+* With FB low the feedback buffer holds both ends of R_fb at VCML, so the ring sees R_loop.
 vcml vcml 0 {vdd/4}
-xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
-xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xfbbuf out_p out_n fb vcml vout_p vout_n vdd 0 fb_buffer
+xrfb_p vout_p coil_p 0 sky130_fd_pr__res_high_po w=5.73 l=5.55
+xrfb_n vout_n coil_n 0 sky130_fd_pr__res_high_po w=5.73 l=5.55
+
+* Measure one R_fb on its own
+vrtest rtest_a 0 1
+xrtest rtest_a rtest_b 0 sky130_fd_pr__res_high_po w=5.73 l=5.55
+vrsense rtest_b 0 0
 
 * Sampler through one frame
 * C1 tracks the coil until SMPL falls 8 ns after FIRE, past the ring's first peak, and its coil
@@ -62,11 +69,13 @@ rdc_i2n xsampler.i2n vcml 1e9
 .control
 set num_threads=1
 save v(fire) v(smpl) v(hold) i(vwire) v(xhead.res_b) v(coil_p) v(coil_n) v(xsampler.xp) v(xsampler.yp) v(xsampler.xn)
-+ v(xsampler.yn)
++ v(xsampler.yn) i(vrsense)
 tran 10p 140n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata frontend.txt v(fire) v(smpl) v(hold) i(vwire) v(xhead.res_b) v(coil_p) v(coil_n) v(xsampler.xp) v(xsampler.yp)
 + v(xsampler.xn) v(xsampler.yn)
+let r_fb_ohm = 1 / i(vrsense)[0]
+echo "r_fb_ohm = $&r_fb_ohm"
 .endc
 .end

@@ -29,7 +29,26 @@ meas dc trip when v(out)=$half
 if trip le 0
   echo "jitter: the stage's output never crossed mid-rail"
 else
-  alter vin dc = $&trip
+  * Bisect the input to the stage's own switching point
+  * Two stages give a gain of up to 1e5 at ff_hot, so the sweep's interpolated trip can leave the
+  * output hundreds of millivolts from mid-rail, where the stage is no longer switching.
+  let bound = trip - 5m
+  set input_low = "$&bound"
+  let bound = trip + 5m
+  set input_high = "$&bound"
+  repeat 60
+    let probe = ($input_low + $input_high)/2
+    set probe_value = "$&probe"
+    alter vin dc = $probe_value
+    op
+    if v(out) gt $half
+      set input_high = "$probe_value"
+    else
+      set input_low = "$probe_value"
+    end
+  end
+  let out_level = v(out)
+  echo "jitter: output at $&out_level V at the switching point"
 
   * Take the output's slope and rise time on a real edge
   tran 1p 12n
@@ -46,7 +65,7 @@ else
   let band_start = 1/(2*pi*tau)
   set slope_value = "$&slope"
   noise v(out) vin dec 20 $&band_start 100g
-  setplot noise2
+  * The integrated noise is the current plot after the analysis
   let jitter_ps = onoise_total / $slope_value * 1e12
   print jitter_ps
 end

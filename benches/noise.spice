@@ -20,9 +20,12 @@ brst rst_s 0 v = {vdd} * v(rst_on)
 bamp amp_s 0 v = {vdd} * v(amp_on)
 bsmp smp_s 0 v = {vdd} * v(smp_on)
 bcmc cmc_s 0 v = {vdd} * v(cmc_on)
-vpol pol_s 0 0
-vce ce_s 0 {vdd}
-vfb fb 0 0
+vpol pol_on 0 0
+vce ce_on 0 1
+vfb fb_on 0 0
+bpol pol_s 0 v = {vdd} * v(pol_on)
+bce ce_s 0 v = {vdd} * v(ce_on)
+bfb fb_s 0 v = {vdd} * v(fb_on)
 vstb stb_s 0 0
 
 * Buffer the phases as the channel does
@@ -32,17 +35,19 @@ xbamp amp_s 0 0 vdd vdd amp sky130_fd_sc_hd__buf_2
 xbpol pol_s 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
 xbstb stb_s 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbce ce_s 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
+xbfb fb_s 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 xbcmc cmc_s 0 0 vdd vdd cmclk sky130_fd_sc_hd__buf_2
 xicmc cmclk 0 0 vdd vdd cmclk_b sky130_fd_sc_hd__inv_2
 xbsmp smp_s 0 0 vdd vdd smpl sky130_fd_sc_hd__buf_4
 xismp smpl 0 0 vdd vdd smpl_b sky130_fd_sc_hd__inv_2
 
-* Coil behind its 40 ohm, held at VCML by the feedback resistors
+* Coil behind its 40 ohm, loaded by R_fb and the feedback buffer as in the channel
 vcoil coil_a coil_b dc 0 ac 1
 rcoil_p coil_a coil_p 20
 rcoil_n coil_b coil_n 20
-xrfb_p coil_p vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
-xrfb_n coil_n vcml 0 sky130_fd_pr__res_high_po w=0.35 l=19.8
+xrfb_p vout_p coil_p 0 sky130_fd_pr__res_high_po w=5.73 l=5.55
+xrfb_n vout_n coil_n 0 sky130_fd_pr__res_high_po w=5.73 l=5.55
+xfbbuf out_p out_n fb vcml vout_p vout_n vdd 0 fb_buffer
 
 * Detector, with a probe in series with each op-amp input
 * The op-amp keeps the bench's own clock for each phase; the sampler's gated copy is unused.
@@ -194,5 +199,26 @@ print noise_reset_uv
 print noise_amp_uv
 print noise_comp_uv
 print noise_uv
+
+* Sense: C1 tracked once at the tap, then moved into C2 with its coil plates on the coil
+* With FB high, POL high and CE low, and the op-amp's compensation in as OCK holds it in sensing,
+* AMP leaves on C2 the op-amp's noise and the coil's second sample together. The integrator moves its output by C1/C2 = 1/2 of the sample, so that noise
+* is referred to the coil at twice its size. No HOLD term is left, because C0 keeps the offset
+* that the last HOLD before sensing stored.
+alter vce dc=0
+alter vfb dc=1
+alter vpol dc=1
+alter vcmc dc=1
+alter vcoil acmag=1
+alter vprobe_p acmag=0
+alter vprobe_n acmag=0
+noise v(out_diff) vcoil dec 10 1k 100G
+let sense_amp = onoise_total
+let noise_sense_track_uv = $track * 1e6
+let noise_sense_amp_uv = sense_amp * 2 * 1e6
+let noise_sense_uv = sqrt(noise_sense_track_uv^2 + noise_sense_amp_uv^2)
+print noise_sense_track_uv
+print noise_sense_amp_uv
+print noise_sense_uv
 .endc
 .end

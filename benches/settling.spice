@@ -30,7 +30,7 @@ set num_threads=1
 
 * Settle the AMP step
 * The window closes 156.25 ns after the step, as AMP does in the channel.
-save v(outp) v(outn) v(xcals.bufp) v(xcals.bufn)
+save v(outp) v(outn) v(xcals.bufp) v(xcals.bufn) v(vdd)
 tran 0.5n 1.2u 0 1n
 let out = v(outp) - v(outn)
 let buffer = v(xcals.bufp) - v(xcals.bufn)
@@ -40,6 +40,12 @@ meas tran out_final find out at=1.15u
 meas tran buffer_start find buffer at=19n
 meas tran buffer_final find buffer at=1.15u
 meas tran buffer_high max v(xcals.bufp) from=1.1u to=1.2u
+
+* Take both follower outputs' headroom to each rail, one moving up and one down
+meas tran p_max max v(xcals.bufp) from=1.1u to=1.2u
+meas tran n_max max v(xcals.bufn) from=1.1u to=1.2u
+meas tran p_min min v(xcals.bufp) from=1.1u to=1.2u
+meas tran n_min min v(xcals.bufn) from=1.1u to=1.2u
 * An overshoot counts as an error as much as a shortfall does.
 let amp_settle_pct = 100 * (1 - abs(out_window - out_final)/abs(out_final - out_start))
 let amp_step_mv = 1e3 * (out_final - out_start)
@@ -49,5 +55,9 @@ print amp_settle_pct
 print amp_step_mv
 print buffer_gain
 print buffer_high_v
+let buffer_headroom_high_mv = (v(vdd)[0] - max(p_max, n_max)) * 1e3
+let buffer_headroom_low_mv = min(p_min, n_min) * 1e3
+print buffer_headroom_high_mv
+print buffer_headroom_low_mv
 .endc
 .end

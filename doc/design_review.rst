@@ -5,8 +5,10 @@ The plan was reviewed twice before design work, by reading and by arithmetic, an
 finding below gives the case that failed, its severity, the fix and the test or run
 that covers it now. Rows R1 to R10 come from the first review, rows S1 to S3 from the
 second, and rows D1 to D5 and T1 to T4 from the review of the first landing and of the
-plan for the corners and the drawn detector. The channel, taps, opamp_ac, settling,
-startup, offset and noise benches named here are entries of ``signoff/mi_channel.toml``.
+plan for the corners and the drawn detector. Rows E1 to E8 come from a reading of the
+signed-off channel, and rows P1 to P6 from the review of the plan for the sensing loop.
+The channel, sense, taps, opamp_ac, settling, startup, offset, noise, coil_cds and fb_buffer
+benches named here are entries of ``signoff/mi_channel.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -189,4 +191,104 @@ startup, offset and noise benches named here are entries of ``signoff/mi_channel
        listed first, its largest step is 2.5 ns, and its transient stops three frames after
        CAL_DONE.
      - The whole CI time in ``runs/cpu_time.rst``.
-
+   * - E1
+     - The channel read C1 two slots into the frame, after its floating reference plate had
+       followed 93.4 % of the coil's later moves, and the model fitted the same artefact.
+     - high
+     - The sampled amplitude is C1's voltage 0.3 ns after SMPL falls, on both sides. The model
+       drops its held share and takes the step that the gate leaves on C1 as its pedestal.
+     - The channel bench prints, for each calibration frame A, C1 after SMPL, C1 in HOLD and
+       the op-amp's output after AMP over -G (``amp_charge_ratio`` 1.0027 and
+       ``hold_read_ratio`` 0.936 at tt, ``runs/sampled_amplitude.rst``). Row model_amplitude.
+   * - E2
+     - The 6 pF HOLD compensation's switch (standard NMOS W 4) barely conducted at the output
+       common mode at 1.62 V and 0 C.
+     - high
+     - An LVT NMOS of W 12 with a PMOS of W 12. At ss_cold, 1.62 V and 0 C the HOLD loop's
+       crossover fell from 37.1 MHz without the compensation to 14.1 MHz with it.
+     - The project's row hold_compensation (ratio at most 0.5 at every point of opamp_ac), the
+       noise bench and the held-search offset at ss_cold in ``runs/detector_offset.rst``.
+   * - E3
+     - Matched twins with an odd finger count are drawn as mirror images.
+     - low
+     - Not mended yet. The op-amp's layout script is rewritten with the other leaf cells.
+     - Listed in ``signoff/pending`` as twin_orientation.
+   * - E4
+     - The buffer headroom figure read its low side only.
+     - medium
+     - The settling bench prints the headroom of both follower outputs to each rail, in
+       both directions of its step. The sense bench prints the same at full scale.
+     - ``buffer_headroom_high_mv`` and ``buffer_headroom_low_mv`` of the settling and sense
+       benches.
+   * - E5
+     - The wait lasted 23 or 24 frames by the clock phase of RST_N's release.
+     - medium
+     - A two-flop reset synchroniser that asserts at once and releases on CLK's falling edge,
+       the edge that the frame's mode registers use.
+     - The logic bench releases the reset in both clock phases and counts 24 FIREs (row
+       logic_bench).
+   * - E6
+     - The taps deck ran with relaxed tolerances and its instants lay up to 0.17 ns after the
+       channel's, which no row saw.
+     - medium
+     - The taps deck runs at the channel's tolerances with KLU. The channel bench fits the
+       time offset between the model's sweep and the transistors'.
+     - The project's row model_time_offset (at most a quarter of a tap at every corner).
+   * - E7
+     - power_mw subtracted a typed-in wire resistance.
+     - medium
+     - The channel bench takes r_wire from the head's table.
+     - ``tests/test_channel.py::test_power_takes_the_wire_resistance_from_the_head``.
+   * - E8
+     - bench_time judged seconds, and the stage jitter read 4.93 ps at ff_hot against 0.27
+       and 0.17 ps elsewhere.
+     - low
+     - Run time is recorded in frames and accepted time points. The jitter deck's DC sweep left
+       the stage's output far from mid-rail at tt and ss_cold (1.74 V at tt), so those two
+       figures were the low ones. It now bisects the input to the switching point, and the
+       stage jitter reads about 4 to 6 ps at every corner.
+     - ``channel_frames`` and ``channel_time_points``, ``sense_time_points``, and
+       ``runs/cpu_time.rst``. The jitter figure at three corners in the datasheet.
+   * - P1
+     - Full scale did not fit around VCML at beta 0.05 uT/uA.
+     - high
+     - beta 0.1 uT/uA, 0.5 mA and 0.4 V across VOUT at full scale. R_fb (kit poly, 387 ohm at
+       tt) is wired from the feedback buffer to the coil, with no switch in the current's path.
+     - Row fb_buffer_full_scale, and the sense bench's headroom to each rail at full scale.
+   * - P2
+     - One buffer at VCML would starve the comparator's NMOS pair.
+     - high
+     - Two output pairs: the op-amp's PMOS followers for the comparator, and the class-AB
+       feedback buffer for VOUT and R_fb.
+     - The calibration and offset rows with the feedback buffer in the channel.
+   * - P3
+     - The power-on sweep would see no ring.
+     - high
+     - The benches apply the 10 uT calibration field while FB is low.
+     - The channel bench's sweep and the calibration rows.
+   * - P4
+     - The sense bench would not fit the CI's time.
+     - high
+     - The sense bench runs the MANUAL skip, one +50 uT step and one +100 uT overload, each
+       phase ended on its own criterion in ngspice's control loop. The staircase is the
+       outside-CI target ``make linearity``.
+     - ``sense_time_points`` and the CI time in ``runs/cpu_time.rst``.
+   * - P5
+     - The noise floor was budgeted below what the measured terms give.
+     - high
+     - In sensing the 6 pF compensation stays in (OCK held by FB), and HOLD stores no new
+       offset, so the HOLD term leaves the frame's noise.
+     - The project's row noise_floor with its terms printed by the noise and sense benches.
+       Attempts in ``runs/sense_noise.rst``.
+   * - P6
+     - VOUT dropped in HOLD while sensing, the power row would average settling frames, a
+       recalibration under a background field below -10 uT kept tap 0, and R_fb's load was
+       missing from the decks.
+     - medium
+     - With FB high, HOLD neither closes the unity-feedback switches nor takes C2 out of the
+       loop. The power row stays over the search's frames and C2 starts from its reset. A
+       RECAL search follows the lobe's sign and keeps the previous tap with CAL_FAIL when no
+       sign change is seen. The front-end, noise and coil_cds decks load the coil with R_fb
+       and the feedback buffer.
+     - The project's row vout_droop. The logic bench's recalibration cases under -30, -10 and
+       +30 uT of background. Row model_amplitude.

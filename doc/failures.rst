@@ -264,3 +264,62 @@ Whole CI over its 30 minutes, again
    flow now runs at the start of the channel's configuration, beside the drawn cells'
    configurations and pytest, and the model bench's own row is judged at tt alone, which
    also shortens its planted fault.
+
+Sensing loop
+------------
+
+Model's sampled amplitude read from HOLD
+   The channel read C1 two slots into the frame, where its floating reference plate had
+   followed 93.4 % of the coil's later moves, and the model fitted that share. The op-amp's
+   output after frame A's AMP over -G matches C1's voltage 0.3 ns after SMPL to 0.3 % at tt,
+   so the charge follows the sampling instant. Both sides now read the sample there, and the
+   model keeps only the step that the gate leaves on C1.
+
+Ring modulated by its own current
+   The head's error field first took the whole coil current, so the 50 MHz ring current into
+   the sampling capacitors fed back on the ring and raised its peak by 11 % (117.6 mV where
+   the model gave 105.8 mV for the same wire current). The head now takes the coil current's
+   field through two poles at 10 MHz, which pass a frame's feedback step within 150 ns.
+
+Jitter deck off its switching point
+   The jitter deck set its input at the trip point that a 1 mV DC sweep interpolated. Two
+   stages give a gain near 1e5, so at tt the stage's output sat at 1.74 V and its noise was
+   that of a saturated stage. The deck now bisects the input to mid-rail, and the stage
+   jitter reads about 4 ps at tt in place of 0.27 ps.
+
+HOLD compensation switch drawn with fingers
+   An LVT switch of W 16 in two or four fingers shorted OUTP to OUTN in the op-amp's layout,
+   because the script's track assignment expects one finger for these devices. One finger
+   of W 12 draws clean, and the switch's rewrite comes with the op-amp script's rewrite.
+
+Three C2 units a side in a row of six
+   C2 of 2.5 C1 needs ten units a side, and the extra six would sit three a side in each of
+   two new rows, whose centroid cannot fall on the array's centre under the bank's
+   180 degree rule. C2 is eight units, 2 C1, with two dummies in each new row.
+
+Feedback buffer's common-mode loop
+   The first feedback buffer was one fully differential amplifier with a class-AB output and
+   a resistor-sensed common-mode loop, which had no phase margin at rest and -104 to -119
+   degrees at full scale. The buffer is now two single-ended class-AB amplifiers, each a
+   difference amplifier of gain 1/2 about VCML, so no common-mode loop is left.
+
+Feedback buffer's standard PMOS
+   With pfet_01v8 the class-AB stack needed 0.88 V of VSG at 1 uA (0.96 V at ss_cold) and
+   collapsed at 1.62 V. The output, replica and floating PMOS devices are LVT.
+
+Loop gain negative past the first lobe
+   At taps 7 to 13 the sample inverts, so a loop held there by MANUAL runs away to a rail.
+   The loop model refuses a negative gain and its tap sweep marks those taps.
+
+Logic
+-----
+
+Reset synchroniser on the rising edge
+   A synchroniser released on CLK's rising edge still gave 23 frames in both phases, because
+   the falling-edge mode register saw slot 7 before the first FIRE. It releases on the
+   falling edge, and the wait is 24 frames in either phase.
+
+MANUAL stuck high in the logic testbench
+   The bench's driver compared a slot counter of -1 before the first FIRE with -1, the value
+   that meant no dip, and raised MANUAL, so every case skipped its search. The driver acts
+   only once the slot count has started.

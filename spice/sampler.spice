@@ -95,8 +95,9 @@ xiirst2 int_rst VSS VSS VDD VDD int_rst_b sky130_fd_sc_hd__inv_1
 * CMCLK from the logic runs from s2 to mid-s3. The op-amp's clock OCK falls when hs has opened
 * the unity-feedback switches, before C2c returns, so the HOLD compensation always stores the
 * HOLD level and never an output that C2c holds. The NMOS of the HOLD-compensation switch opens
-* one inverter after the PMOS.
-xgck CMCLK hs VSS VSS VDD VDD OCK_B sky130_fd_sc_hd__nand2_2
+* one inverter after the PMOS. In sensing OCK stays high, so the same compensation narrows the
+* integrator's noise band, which its AMP settles within.
+xgck CMCLK hs FB VSS VSS VDD VDD OCK_B sky130_fd_sc_hd__a21oi_2
 xick OCK_B VSS VSS VDD VDD OCK sky130_fd_sc_hd__inv_2
 
 * Select the sign

@@ -157,3 +157,4 @@ def test_ngspice_gives_its_exit_code_and_cpu(tmp_path):
     broken.write_text("Broken\nr1 in out\n.control\ntran 1n 10n\n.endc\n.end\n")
     blocks.ngspice(broken, tmp_path, tmp_path / "broken.log")
     assert blocks.ngspice_errors((tmp_path / "broken.log").read_text())
+

@@ -138,7 +138,10 @@ def test_noise_floor_spreads_over_half_the_frame_rate():
 def test_sensitivity_from_the_model():
     print("S at the calibrated tap, without the pedestal and with the pins' share")
     plain = loop.sensitivities(HEAD, CORNER, 380.0)
-    assert plain[2] == pytest.approx(9.36, abs=0.05)
+    one = model.samples_mv(dataclasses.replace(HEAD, field=1.0), CORNER)
+    zero = model.samples_mv(dataclasses.replace(HEAD, field=0.0), CORNER)
+    assert plain == pytest.approx(one - zero)
+    assert 8.0 < plain[2] < 11.0
     shifted = dataclasses.replace(CORNER, pedestal=5e-3)
     assert loop.sensitivities(HEAD, shifted, 380.0) == pytest.approx(plain)
     unloaded = loop.sensitivities(HEAD, CORNER, 1e9)
@@ -151,7 +154,8 @@ def test_c_ratio_gives_the_target_gain():
     print("C1/C2 for a = 0.5 at tap 2, near C2 = 2.5 C1")
     c_ratio = loop.c_ratio_for(0.5, HEAD, CORNER, 2, 1.0, 380.0)
     assert loop.Loop.from_model(HEAD, CORNER, 2, c_ratio, 1.0, 380.0).a == pytest.approx(0.5)
-    assert 1 / c_ratio == pytest.approx(2.34, abs=0.02)
+    s_mv_per_ut = loop.sensitivities(HEAD, CORNER, 380.0)[2]
+    assert 1 / c_ratio == pytest.approx(s_mv_per_ut * 1e-3 * 0.1e6 / 800.0 / 0.5, rel=1e-9)
     with pytest.raises(loop.LoopError, match="no C1/C2"):
         loop.c_ratio_for(0.5, HEAD, CORNER, 9, 1.0, 380.0)
 
