@@ -78,6 +78,7 @@ class Result:
     passband_mv_per_ut: float
     passband_ratio: float
     droop_pct: float
+    spike_mv: float
     headroom_low_mv: float
     headroom_high_mv: float
     buffer_headroom_low_mv: float
@@ -265,12 +266,16 @@ def figures(table, vdd, vdd_drv, r_wire, beta, logic_power_mw):
     passband = vout * 1e3 / FULL_SCALE
     ideal = r_loop / beta * 1e-3
 
-    # Take VOUT's move through the settled frame's HOLD
+    # Take VOUT's move through the settled frame's HOLD, from just before it to just before its end
+    # The sampling gates' edges kick VOUT for under a nanosecond through R_fb, and the held
+    # level is what the coil current follows, so the spike is printed on its own.
     hold_rise = waves.first_crossing(time, table["hold"], vdd / 2, "rise", settled_start, settled_end)
     hold_fall = waves.first_crossing(time, table["hold"], vdd / 2, "fall", hold_rise, settled_end)
     vout_diff = table["vout_p"] - table["vout_n"]
+    before = waves.value_at(time, vout_diff, hold_rise - 2e-9)
+    droop = abs(waves.value_at(time, vout_diff, hold_fall - 2e-9) - before)
     window = (time >= hold_rise) & (time <= hold_fall)
-    droop = np.max(np.abs(vout_diff[window] - waves.value_at(time, vout_diff, hold_rise - 2e-9)))
+    spike = float(np.max(np.abs(vout_diff[window] - before)))
 
     # Take the headroom to each rail over the settled frame
     frame = (time >= settled_start) & (time <= settled_end)
@@ -304,6 +309,7 @@ def figures(table, vdd, vdd_drv, r_wire, beta, logic_power_mw):
         passband_mv_per_ut=passband,
         passband_ratio=passband / ideal,
         droop_pct=100 * droop / FULL_SCALE_VOUT,
+        spike_mv=spike * 1e3,
         headroom_low_mv=1e3 * float(np.min(outputs)),
         headroom_high_mv=1e3 * (vdd - float(np.max(outputs))),
         buffer_headroom_low_mv=1e3 * float(np.min(buffers)),
@@ -351,6 +357,7 @@ def report(result):
     print(f"passband_mv_per_ut = {result.passband_mv_per_ut:.4f}")
     print(f"passband_ratio = {result.passband_ratio:.5f}")
     print(f"vout_droop_pct = {result.droop_pct:.4f}")
+    print(f"vout_hold_spike_mv = {result.spike_mv:.2f}")
     print(f"headroom_low_mv = {result.headroom_low_mv:.1f}")
     print(f"headroom_high_mv = {result.headroom_high_mv:.1f}")
     print(f"buffer_headroom_low_mv = {result.buffer_headroom_low_mv:.1f}")
@@ -360,9 +367,13 @@ def report(result):
 
 
 def model_loop(head, corner, logs, r_fb):
-    """The model's loop at the bench's tap, from the block decks."""
+    """The model's loop at the bench's tap, from the block decks.
+
+    The feedback buffer's gain is its secant over the first frame of a full-scale step, because its
+    class-AB output gains less near rest, and the transistors' loop gain is taken from that step.
+    """
     c_ratio = float(np.mean(blocks.printed(logs["gain"], "integrator_gain")))
-    g = blocks.one(logs["fbbuf"], "gain")
+    g = blocks.one(logs["fbbuf"], "gain_step")
     return loop.Loop.from_model(head, corner, TAP, c_ratio, g, r_fb)
 
 

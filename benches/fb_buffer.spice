@@ -41,6 +41,12 @@ meas dc gain_low find vout at=-0.05
 meas dc gain_high find vout at=0.05
 let gain = (gain_high - gain_low) / 0.1
 print gain
+
+* Take the secant gain over the first frame of a full-scale step, about 0.25 V at the input
+meas dc step_low find vout at=0
+meas dc step_high find vout at=0.25
+let gain_step = (step_high - step_low) / 0.25
+print gain_step
 meas dc source_ma find current at=0.6
 meas dc sink_ma find current at=-0.6
 let full_scale_ma = min(abs(source_ma), abs(sink_ma)) * 1e3

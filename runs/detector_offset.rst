@@ -197,3 +197,41 @@ was withdrawn, and the design is the one of attempt 2. Its figures stand as the 
 nominal offset of +0.75, -1.75 and +0.75 mV at tt, ss_cold and ff_hot, and a frame gain
 difference of 0.12 mV at COMP for each mV of coil level at ss_cold (0.09 mV/mV in the held
 copies above). offset_systematic stays in ``signoff/pending`` after these three attempts.
+
+Attempt 4: the HOLD compensation's switch
+-----------------------------------------
+
+A reading of the op-amp found that the switch adding its 6 pF HOLD compensation (NMOS W 4,
+standard threshold) barely conducted at the output common mode at ss, 1.62 V and 0 C, so the
+compensation acted through kilo-ohms while frame B's step still slewed in HOLD. The switch is
+now an LVT NMOS of W 12 beside a PMOS of W 12 (one finger each, see ``doc/failures.rst``). At
+ss_cold, 1.62 V and 0 C the HOLD loop's crossover is 14.1 MHz with the compensation in against
+37.1 MHz without it (``signoff sim signoff/mi_channel.toml opamp_ac --corner ss_cold --at
+vdd=1.62 --at temp=0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (offset bench, five decisions, no mismatch)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Before, coil level 100 mV
+     - +0.5 mV
+     - -1.5 mV
+     - +0.5 mV
+   * - With the new switch, coil level 100 mV
+     - +0.5 mV
+     - -0.5 mV
+     - +0.5 mV
+   * - With the new switch, coil level 50 and 150 mV
+     -
+     - +1.5 and -10.5 mV
+     -
+
+The rows came from ``signoff sim signoff/mi_channel.toml offset --corner C --samples 0`` and,
+for the other coil levels, ``--at level_a=0.05,0.15`` at ss_cold. At the channel's own level
+(the ring sampled near 100 mV) the threshold is now within the search's 0.5 mV step of zero at
+every corner. At 150 mV the threshold moves by 10 mV, so a level dependence remains at
+ss_cold above the channel's level. Its cause was not looked for in this attempt.
+offset_systematic stays in ``signoff/pending`` with these figures.
