@@ -92,6 +92,8 @@ plots: deps
 	$(PYTHON) -m apposite_peak.plots calibration $(RUN)/channel/tt doc/calibration_tt.png
 	$(PYTHON) -m apposite_peak.plots offset $(RUN) doc/offset.png
 	$(PYTHON) -m apposite_peak.plots noise $(RUN) doc/noise.png
+	$(PYTHON) -m apposite_peak.plots step $(RUN) doc/step.png
+	$(PYTHON) -m apposite_peak.plots loop_taps $(RUN) doc/loop_taps.png
 
 # Sign off every configuration side by side
 # Each run writes its own log, printed whole once all have ended, so a short configuration does

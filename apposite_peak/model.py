@@ -305,21 +305,21 @@ def success_pct(head, corner, runs=1000, spread=0.10, offset_sigma_mv=3.0, seed=
 def typical_corner():
     """The block decks' figures at tt, for benches that run no block decks.
 
-    Typed in from `signoff sim signoff/mi_channel.toml model --corner tt`: tap 0 falls 2.238 ns
-    after FIRE with a mean step of 1.389 ns, and the rest as given here.
+    Typed in from `signoff sim signoff/mi_channel.toml model --corner tt`: tap 0 falls 2.240 ns
+    after FIRE with a mean step of 1.3935 ns, and the rest as given here.
     """
     return Corner(
-        tap_delay=list(2.238e-9 + 1.389e-9 * np.arange(TAPS)),
+        tap_delay=list(2.240e-9 + 1.3935e-9 * np.arange(TAPS)),
         wire_delay=0.479e-9,
         wire_rise=0.405e-9,
         wire_current=0.0529,
-        coil_lag=0.037e-9,
-        lag=0.064e-9,
-        pin_gain=0.95,
-        pedestal=0.0,
-        gain=3.99,
+        coil_lag=0.036e-9,
+        lag=0.063e-9,
+        pin_gain=0.995,
+        pedestal=0.01e-3,
+        gain=3.987,
         offset_mv=0.5,
-        noise_uv=256.0,
-        jitter=0.27e-12,
+        noise_uv=241.9,
+        jitter=4.1e-12,
         sources={"all": "typed in from the model bench at tt"},
     )

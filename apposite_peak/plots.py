@@ -169,7 +169,64 @@ def noise_plot(spec, png):
     finish(figure, axes, png, "Detector noise terms, estimates from .noise")
 
 
-COMMANDS = {"sweep": sweep_plot, "calibration": calibration_plot, "offset": offset_plot, "noise": noise_plot}
+def read_csv(path, columns):
+    """A table that a bench wrote, as one array a column, with its footer's words."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",") != list(columns):
+        raise PlotError(f"{path}: expected the columns {', '.join(columns)}")
+    rows, footer = [], {}
+    for line in lines[1:]:
+        if line.startswith("#"):
+            footer = dict(word.split("=", 1) for word in line[1:].split())
+            continue
+        try:
+            rows.append([float(value) for value in line.split(",")])
+        except ValueError:
+            raise PlotError(f"{path}: unreadable row {line!r}") from None
+        if len(rows[-1]) != len(columns):
+            raise PlotError(f"{path}: unreadable row {line!r}")
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    return {name: np.array(column) for name, column in zip(columns, zip(*rows))}, footer
+
+
+def step_plot(spec, png):
+    """The error field after a +50 uT step, frame by frame, transistors against the model."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    for corner in CORNERS:
+        table, _ = read_csv(Path(spec) / "sense" / corner / "step.csv", ("frame", "error_ut", "model_error_ut"))
+        axes.semilogy(table["frame"], np.abs(table["error_ut"]), "o", color=COLOURS[corner], label=f"{corner} transistors")
+        axes.semilogy(table["frame"], np.abs(table["model_error_ut"]), "-", color=COLOURS[corner], label=f"{corner} model")
+    axes.set_xlabel("frames after the step (500 ns each)")
+    axes.set_ylabel("|error field| (uT)")
+    axes.legend(fontsize=7, ncol=3)
+    finish(figure, axes, png, "Error field after a +50 uT step, about the zero-field baseline")
+
+
+def loop_taps_plot(spec, png):
+    """The model's bandwidth and noise floor at every tap, with each corner's transistor bandwidth at its tap."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    floor_axes = axes.twinx()
+    for corner in CORNERS:
+        table, footer = read_csv(Path(spec) / "sense" / corner / "taps.csv",
+                                 ("tap", "s_mv_per_ut", "a", "bandwidth_khz", "floor_pt"))
+        axes.plot(table["tap"], table["bandwidth_khz"], "-", color=COLOURS[corner], label=f"{corner} bandwidth, model")
+        floor_axes.plot(table["tap"], table["floor_pt"], "--", color=COLOURS[corner], label=f"{corner} noise floor, model")
+        axes.plot(float(footer["tap"]), float(footer["bandwidth_khz"]), "o", color=COLOURS[corner],
+                  label=f"{corner} bandwidth, transistors")
+    axes.set_xlabel("tap")
+    axes.set_ylabel("bandwidth (kHz)")
+    floor_axes.set_ylabel("noise floor (pT/rtHz)")
+    floor_axes.set_yscale("log")
+    axes.legend(fontsize=6, loc="upper right")
+    finish(figure, axes, png, "Loop bandwidth and noise floor against the tap")
+
+
+COMMANDS = {"sweep": sweep_plot, "calibration": calibration_plot, "offset": offset_plot, "noise": noise_plot,
+            "step": step_plot, "loop_taps": loop_taps_plot}
 
 
 def main(argv):

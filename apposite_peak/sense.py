@@ -343,6 +343,21 @@ def staircase(table):
     return levels, vout, float(100 * np.max(np.abs(vout - (slope * levels + offset))) / full_scale)
 
 
+def write_tables(folder, result, predicted, taps):
+    """The step's error frame by frame beside the model's, and the model's loop at every tap."""
+    fields = np.full(len(result.step_errors_ut), FULL_SCALE)
+    modelled = predicted.respond(fields).b_err
+    lines = ["frame,error_ut,model_error_ut"]
+    lines += [f"{frame},{measured - result.baseline_ut:.5f},{model_error:.5f}"
+              for frame, (measured, model_error) in enumerate(zip(result.step_errors_ut, modelled))]
+    Path(folder, "step.csv").write_text("\n".join(lines) + "\n")
+    lines = ["tap,s_mv_per_ut,a,bandwidth_khz,floor_pt"]
+    lines += [f"{row['tap']},{row['s_mv_per_ut']:.4f},{row['a']:.4f},{row['bandwidth_hz'] / 1e3:.3f},{row['floor_pt']:.3f}"
+              for row in taps]
+    lines += [f"# tap={result.tap} bandwidth_khz={result.bandwidth_khz:.3f}"]
+    Path(folder, "taps.csv").write_text("\n".join(lines) + "\n")
+
+
 def report(result):
     print(f"sense_tap = {result.tap}")
     for frame, error in enumerate(result.step_errors_ut):
@@ -418,6 +433,8 @@ def main(arguments=None):
         print(f"model_linearity_pct = {model_linearity:.4f}")
         return 0
     report(result)
+    write_tables(folder, result, predicted, loop.tap_sweep(head, corner, predicted.c_ratio, predicted.g, predicted.r_fb,
+                                                           terms["noise_sense_uv"]))
     for name, value in terms.items():
         print(f"{name} = {value:.2f}")
     print(f"model_s_mv_per_ut = {predicted.s_mv_per_ut:.4f}")

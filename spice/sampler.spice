@@ -101,15 +101,14 @@ xgck CMCLK hs FB VSS VSS VDD VDD OCK_B sky130_fd_sc_hd__a21oi_2
 xick OCK_B VSS VSS VDD VDD OCK sky130_fd_sc_hd__inv_2
 
 * Select the sign
-* Neither sign switch closes while both CE and FB are low, in the wait, so C2 holds no sample of
-* the wait when a MANUAL skip starts sensing.
-xidle CE FB VSS VSS VDD VDD idle sky130_fd_sc_hd__nor2_1
-xstr amp_b POL idle VSS VSS VDD VDD straight sky130_fd_sc_hd__nor3_1
+xstr amp_b POL VSS VSS VDD VDD straight sky130_fd_sc_hd__nor2_1
 xistr straight VSS VSS VDD VDD straight_b sky130_fd_sc_hd__inv_1
-xcrs amp_b pol_b idle VSS VSS VDD VDD cross sky130_fd_sc_hd__nor3_1
+xcrs amp_b pol_b VSS VSS VDD VDD cross sky130_fd_sc_hd__nor2_1
 xicrs cross VSS VSS VDD VDD cross_b sky130_fd_sc_hd__inv_1
 
 * Ground the coil plates in calibration AMP only
+* In the wait neither CE nor FB is high, so the coil plates float through AMP and C1 moves no
+* charge into C2, which then holds no sample of the wait when a MANUAL skip starts sensing.
 xgnd amp_b ce_b VSS VSS VDD VDD ground sky130_fd_sc_hd__nor2_1
 xignd ground VSS VSS VDD VDD ground_b sky130_fd_sc_hd__inv_1
 
@@ -156,7 +155,6 @@ cwholdb hold_b VSS 2f
 cwholds hold_s VSS 2f
 cwfbb fb_b VSS 3f
 cwxfer transfer VSS 2f
-cwidle idle VSS 2f
 cwceb ce_b VSS 2f
 cwrstb0 rst_b VSS 2f
 cwampb0 amp_b VSS 2f

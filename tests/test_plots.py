@@ -79,3 +79,39 @@ def test_offset_samples_keep_their_sign(tmp_path):
 
 def test_unknown_command_is_refused():
     assert plots.main(["histogram", "a", "b"]) == 2
+
+
+def write_sense(folder, corner, shift=0.0):
+    run = folder / "sense" / corner
+    run.mkdir(parents=True)
+    (run / "step.csv").write_text("frame,error_ut,model_error_ut\n" + "".join(
+        f"{frame},{50 * 0.5 ** frame + shift},{50 * 0.5 ** frame}\n" for frame in range(8)))
+    (run / "taps.csv").write_text("tap,s_mv_per_ut,a,bandwidth_khz,floor_pt\n" + "".join(
+        f"{tap},{10 - tap},{0.05 * (10 - tap)},{20 * (10 - tap)},{30 / (10 - tap)}\n" for tap in range(16) if tap != 10)
+        + "# tap=2 bandwidth_khz=150\n")
+
+
+def test_sensing_plots_read_every_corner(tmp_path):
+    for corner in plots.CORNERS:
+        write_sense(tmp_path, corner)
+    table, footer = plots.read_csv(tmp_path / "sense" / "tt" / "step.csv", ("frame", "error_ut", "model_error_ut"))
+    assert table["error_ut"][1] == pytest.approx(25.0) and footer == {}
+    plots.step_plot(tmp_path, tmp_path / "step.png")
+    plots.loop_taps_plot(tmp_path, tmp_path / "taps.png")
+    assert (tmp_path / "step.png").stat().st_size > 0 and (tmp_path / "taps.png").stat().st_size > 0
+
+
+def test_sensing_plot_needs_every_corner(tmp_path):
+    write_sense(tmp_path, "tt")
+    with pytest.raises(plots.PlotError, match="no such table"):
+        plots.step_plot(tmp_path, tmp_path / "step.png")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "step.csv"
+    path.write_text("frame,error_ut\n0,1\n")
+    with pytest.raises(plots.PlotError, match="expected the columns"):
+        plots.read_csv(path, ("frame", "error_ut", "model_error_ut"))
+    path.write_text("frame,error_ut,model_error_ut\n0,one,1\n")
+    with pytest.raises(plots.PlotError, match="unreadable row"):
+        plots.read_csv(path, ("frame", "error_ut", "model_error_ut"))

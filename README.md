@@ -2,21 +2,26 @@
 
 apposite-peak is the peak-sampling read-out channel for the magnetoimpedance (MI) head of an implantable magnetomyography chip, designed on SKY130 at 1.8 V. A current edge excites the head's wire, and a transmission gate samples the damped ring that the coil picks up. One tap of a 16-stage delay line times the sample. At power-on the channel finds, by itself, the tap nearest the peak of the induced voltage. The technique is the automatic loop-gain enhancement of *An Automatic Loop Gain Enhancement Technique in Magnetoimpedance-Based Magnetometer* (Akita et al., IEEE Journal of Solid-State Circuits, 2022), Section II-C. With the field held constant, the amplifier holds the difference between the samples at successive taps, the comparator gives its sign, and the search steps the tap from zero until that sign first turns negative.
 
-Every analog block is a transistor-level design on the kit's devices, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator and goes through the kit's stock OpenROAD flow on sky130hd. A Python model of the channel, whose parameters come from block simulations at each corner, predicts the sampled amplitude and the calibrated tap and is compared with the transistors. The zero-crossing detector (the op-amp with its bias, common-mode feedback and output buffer, the comparator and the capacitor bank) is drawn, and every bench simulates its extracted layout. The sampled side of the channel (the coil, the C1 plates and the summing nodes) sits at VCML = VDD/4, where the sampling gates keep their overdrive at the slow corner.
+Once calibrated, the channel senses. It integrates each frame's sample at the calibrated tap and drives the coil through R_fb with a current whose field cancels the field at the head, so its output VOUT is the field, as in the seed paper's single-coil loop with correlated double sampling (Sections II-B and III). A class-AB feedback buffer drives R_fb from the integrator's outputs and holds the coil at VCML = VDD/4 while the channel calibrates. The sampler takes the coil's voltage before its ring has started out of every sample, so the coil current's IR drop never reaches the integrator.
+
+Every analog block is a transistor-level design on the kit's devices, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator and goes through the kit's stock OpenROAD flow on sky130hd. A Python model of the channel and of its magnetic loop, whose parameters come from block simulations at each corner, predicts the sampled amplitude, the calibrated tap and the loop's gain and is compared with the transistors. The zero-crossing detector (the op-amp with its bias, common-mode feedback and output buffer, the comparator and the capacitor bank) is drawn, and every bench simulates its extracted layout. The sampled side of the channel (the coil, the C1 plates and the summing nodes) sits at VCML, where the sampling gates keep their overdrive at the slow corner.
 
 ## Block diagram
 
 ```
- CLK 16 MHz ─► mi_logic ──FIRE──┬──► wire_driver ──WIRE──► MI head (testbench) ──COIL_P/N──┐
- RST_N ──────►  (d_cosim)       │                                                        │
- MANUAL, ────►                  └──► delay_line ─16 taps─► tap_mux ─► SMPL, SMPL_B        │
- TAP_SET[3:0]    │  ▲                              ▲ TAP[3:0]          │                  ▼
-                 │  │ COMP                         │                   └──────► sampler (C1, C0, C2, C2c)
-                 │  └─ comparator ◄─ BUFP/BUFN ─ ota ◄────────────────────────────────────┘
-                 └── SW, HOLD, AMP, RST2, POL, STROBE, CE, CMCLK ──► sampler, ota, comparator
+ CLK 16 MHz ─► mi_logic ──FIRE──┬──► wire_driver ──WIRE──► MI head (testbench) ◄── field (testbench)
+ RST_N, RECAL ► (d_cosim)       │                                   │ COIL_P/N     ▲ coil current
+ MANUAL, ────►                  └──► delay_line ─16 taps─► tap_mux ─► SMPL          │ through R_fb
+ TAP_SET[3:0]    │  ▲                              ▲ TAP[3:0]          │            │
+                 │  │ COMP                         │                   ▼            │
+                 │  └─ comparator ◄─ BUFP/BUFN ─ ota ◄── sampler (C1, C0, C2, C2c)  │
+                 │                                 └──► fb_buffer ──VOUT_P/N─────────┘
+                 └── SW, HOLD, AMP, RST2, POL, STROBE, CE, CMCLK, FB ──► sampler, ota, fb_buffer
 ```
 
-The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns slots, so the wire is pulsed at 2 MHz. A calibration step takes a pair of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap k+1 with POL high, so the op-amp's output holds G (Vs(k+1) - Vs(k)) with G = C1/C2c = 4. COMP is 1 while the samples still rise. The op-amp's PMOS follower outputs BUFP and BUFN drive the comparator and the VOUT pins outside every loop, and CMCLK adds 6 pF of compensation from s2 until HOLD's feedback switches open, which cuts the noise that HOLD stores on C0. The sampler ends the op-amp's CMCLK with the enable of those switches, so the compensation stores the same HOLD level in every frame.
+The logic divides the 16 MHz clock by eight into a 500 ns frame of eight 62.5 ns slots, so the wire is pulsed at 2 MHz. A calibration step takes a pair of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap k+1 with POL high, so the op-amp's output holds G (Vs(k+1) - Vs(k)) with G = C1/C2c = 4. COMP is 1 while the samples still rise. The op-amp's PMOS follower outputs BUFP and BUFN drive the comparator outside every loop, and CMCLK adds 6 pF of compensation from s2 until HOLD's feedback switches open, which cuts the noise that HOLD stores on C0.
+
+When the search ends, FB rises and the channel senses at the kept tap. Each frame AMP moves C1's charge into C2 = 2 C1 with POL high, while C1's coil plates stay on the coil, so the charge is C1 times the coil's voltage at the tap less its voltage after the ring has died. HOLD no longer touches the integrator, so VOUT and the coil current stay steady through the frame, and the 6 pF compensation stays in. The feedback buffer puts the integrator's output across R_loop = 2 R_fb + R_coil (about 815 ohm), and the head's coil constant of 0.1 uT per uA turns that current into the cancelling field. VOUT settles to the field times R_loop / beta, 8 mV per uT, whatever the coil's sensitivity.
 
 ## Results
 
@@ -87,8 +92,9 @@ More targets are for designers:
 | `make plots` | Draws the datasheet's curves into `doc/` from the run folders of the last `make test` |
 | `make layout` | Draws the detector's cells into `build/layout/` |
 | `make crossings` | Runs the blocks' shortest benches at the corner crossings (about 15 minutes, outside CI) |
+| `make linearity` | Runs the sensing loop's field staircase (-50, -25, 0, +25, +50 uT) at tt with the model's curve beside it, outside CI (`runs/linearity.rst`) |
 
-Single benches run with `signoff sim signoff/mi_channel.toml BENCH --corner tt`. The `model` bench runs the block decks and the model alone in about a minute, the `logic` bench runs the logic against the model in Icarus in a few seconds, and the `flow` bench reads the flow's results in `build/flow/` (run `make flow` first).
+Single benches run with `signoff sim signoff/mi_channel.toml BENCH --corner tt`. The `sense` bench skips the search under MANUAL and senses at tap 2 through a +50 uT step and a +100 uT overload, each phase ended on its own criterion, with the loop model beside it (about 31 minutes of ngspice CPU at tt). The `model` bench runs the block decks and the model alone in about a minute, the `logic` bench runs the logic against the model in Icarus in a few seconds, and the `flow` bench reads the flow's results in `build/flow/` (run `make flow` first).
 
 ## Ports
 
@@ -97,16 +103,17 @@ Single benches run with `signoff sim signoff/mi_channel.toml BENCH --corner tt`.
 | VDD, VSS | supply | 1.62 to 1.98 V core supply and ground |
 | VDD_DRV | supply | Supply of the wire driver's last stage, equal to VDD |
 | CLK | input | 16 MHz clock |
-| RST_N | input | Active-low reset, restarts the wait and the search |
+| RST_N | input | Active-low reset, restarts the wait and the search; synchronised inside, so the wait is 24 frames in either clock phase |
+| RECAL | input | A rise while sensing runs the search again and returns to sensing |
 | IBIAS | input | 10 uA into the pin, sets the delay line's tap step |
-| MANUAL | input | Selects TAP_SET in place of the calibrated tap outside the search |
-| TAP_SET[3:0] | input | Tap for sweeps |
+| MANUAL | input | Selects TAP_SET in place of the calibrated tap outside the search; held high through the whole wait, skips the search and senses at TAP_SET |
+| TAP_SET[3:0] | input | Tap for sweeps and for a MANUAL skip |
 | WIRE | output | Wire current to the MI head |
-| COIL_P, COIL_N | input | Coil of the MI head, held at VCML = VDD/4 through 20 kohm each |
+| COIL_P, COIL_N | input | Coil of the MI head, driven through R_fb (387 ohm each at tt) from VOUT_P and VOUT_N |
 | TAP[3:0] | output | Tap in use |
-| CAL_DONE | output | Search finished |
-| CAL_FAIL | output | Set with CAL_DONE when the search saw no rise (first decision 0, tap 0 kept) or no fall (tap 15 kept) |
-| VOUT_P, VOUT_N | output | Op-amp buffer outputs, about 0.5 V above VDD/2 |
+| CAL_DONE | output | Search finished; low after a MANUAL skip |
+| CAL_FAIL | output | Set with CAL_DONE when the power-on search saw no rise (tap 0 kept) or no fall (tap 15 kept), or a RECAL search saw no change of sign (previous tap kept) |
+| VOUT_P, VOUT_N | output | Feedback buffer outputs: both at VCML while calibrating, and VCML +- VOUT/2 while sensing, with VOUT = 8 mV per uT of field, +-0.4 V at +-50 uT |
 
 ## Layout of the repository
 
@@ -115,7 +122,8 @@ Single benches run with `signoff sim signoff/mi_channel.toml BENCH --corner tt`.
 | `xschem/` | Leaf cells as xschem schematics, netlisted by `make netlist` |
 | `layout/` | One Magic script for each drawn cell, and the layout plot script |
 | `crossings/` | The corner-crossings configuration, run by `make crossings` |
-| `spice/` | Upper levels as SPICE: `delay_line`, `sampler`, `mi_channel` |
+| `linearity/` | The linearity staircase's configuration, run by `make linearity` |
+| `spice/` | Upper levels as SPICE: `delay_line`, `sampler`, `mi_analog` (every analog block, R_fb and the logic outputs' buffers) and `mi_channel` (mi_analog with the logic through d_cosim) |
 | `rtl/` | `mi_logic.sv` and its d_cosim wrapper |
 | `flow/` | The logic's OpenROAD-flow-scripts configuration, its constraints and the script that runs it |
 | `benches/` | ngspice testbenches, the model's block decks, the logic's Icarus testbench and the MI head model, `mi_head.spice` |
