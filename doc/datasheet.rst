@@ -2,10 +2,12 @@ apposite-peak datasheet
 =======================
 
 apposite-peak samples the ring that an MI head's coil picks up after each current edge
-on its wire, and finds at power-on the delay-line tap nearest the ring's peak. You
-connect the head's wire to WIRE and its coil to COIL_P and COIL_N, supply a 16 MHz
-clock and a 10 uA bias current, and release RST_N. After a wait of 24 frames (12 us)
-the search runs, and CAL_DONE rises with the chosen tap on TAP[3:0].
+on its wire, finds at power-on the delay-line tap nearest the ring's peak, and then reads
+the field at the head as a magnetometer: it integrates each frame's sample at that tap and
+drives the coil with a current whose field cancels the field. You connect the head's wire
+to WIRE and its coil to COIL_P and COIL_N, supply a 16 MHz clock and a 10 uA bias current,
+and release RST_N. After a wait of 24 frames (12 us) the search runs, CAL_DONE rises with
+the chosen tap on TAP[3:0], and VOUT_P - VOUT_N then gives the field at 8 mV per uT.
 
 Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by ``make
 test`` in ``bash .ci/run`` on a fresh clone of commit 81a9f52. The op-amp, comparator and
@@ -36,19 +38,24 @@ Pins
      - 16 MHz clock
    * - RST_N
      - input
-     - Active-low reset, restarts the wait and the search
+     - Active-low reset, restarts the wait and the search; its release is synchronised to
+       CLK inside, so the wait is 24 frames in either clock phase
+   * - RECAL
+     - input
+     - A rise while sensing runs the search again and returns to sensing
    * - IBIAS
      - input
      - 10 uA into the pin, sets the delay line's tap step
    * - MANUAL, TAP_SET[3:0]
      - input
-     - Select TAP_SET in place of the calibrated tap outside the search
+     - Select TAP_SET in place of the calibrated tap outside the search. MANUAL held high
+       through the whole wait skips the search and senses at TAP_SET
    * - WIRE
      - output
      - Wire current to the MI head
    * - COIL_P, COIL_N
      - input
-     - Coil of the MI head, held at VCML = VDD/4 through 20 kohm each
+     - Coil of the MI head, driven through R_fb (387 ohm each at tt) from VOUT_P and VOUT_N
    * - TAP[3:0]
      - output
      - Tap in use
@@ -57,7 +64,8 @@ Pins
      - Search finished, and search ended without a peak (see below)
    * - VOUT_P, VOUT_N
      - output
-     - Op-amp buffer outputs, about 0.5 V above VDD/2, for at most 50 fF each
+     - Feedback buffer outputs: both at VCML = VDD/4 while calibrating, VCML +- VOUT/2
+       while sensing, with VOUT = 8 mV per uT of field
 
 Operating conditions
 --------------------
@@ -77,7 +85,11 @@ Operating conditions
      - 10 uA into the pin
    * - Head
      - 33 ohm and 5 nH of wire, a coil resonance near 50 MHz with a Q near 4, 40 ohm of
-       coil resistance, about 100 mV of ring for a 50 mA edge
+       coil resistance, 10 mV of ring for a 50 mA edge for each uT of field at the wire,
+       and a coil constant beta of 0.1 uT per uA
+   * - Field
+     - +-50 uT while sensing. The search needs a field of 10 uT or more at the head, which
+       the benches apply while FB is low
    * - Corners simulated
      - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V,
        70 C, low R and C)
@@ -97,7 +109,13 @@ adds its HOLD compensation, so the noise that HOLD leaves on C0 is that of a slo
 The coil, the C1 plates and the summing nodes sit at VCML = VDD/4, which the op-amp's
 divider makes. There the NMOS sampling gates have about 0.8 V of overdrive even at 1.62 V
 and 0 C, so C1 tracks the coil within 0.1 ns at every corner. The op-amp's PMOS follower
-outputs drive the comparator and the VOUT pins, outside every feedback loop.
+outputs drive only the comparator, outside every feedback loop. The feedback buffer holds
+both VOUT pins at VCML while FB is low, so the coil sits at VCML through R_fb.
+
+The sample that AMP moves is C1's charge at the sampling instant. C1's reference plate
+floats from then on while its coil plate still follows the coil, and the plate's own
+capacitance takes 6.6 % of each later move, so a reading of C1 later in the frame is lower
+than the charge that AMP moves. The benches and the model read C1 0.3 ns after SMPL falls.
 
 Calibration
 ~~~~~~~~~~~
@@ -107,7 +125,8 @@ Then CE turns the op-amp into the calibration amplifier, and each search step ta
 of frames. Frame A samples tap k with POL low after C2c is reset, and frame B samples tap
 k+1 with POL high. The op-amp then holds G (Vs(k+1) - Vs(k)) with G = 4, and COMP is 1
 while the samples still rise. The search steps k up from 0 and keeps k at the first COMP of
-0. CAL_DONE then rises, and TAP holds the result for as long as RST_N stays high.
+0. CAL_DONE then rises, TAP holds the result for as long as RST_N stays high, and the
+channel starts sensing at that tap.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +159,37 @@ Manual taps
 
 While MANUAL is high outside the search, TAP_SET selects the tap, which is how the sweeps
 below were taken. MANUAL does not disturb a search that is running, and after CAL_DONE TAP
-follows TAP_SET while MANUAL is high and returns to the calibrated tap when it falls.
+follows TAP_SET while MANUAL is high and returns to the calibrated tap when it falls. If
+MANUAL stays high through the whole wait, the search is skipped: the channel senses at
+TAP_SET from the end of the wait, and CAL_DONE stays low to show that no search ran.
+
+Sensing
+~~~~~~~
+
+At the frame boundary where CAL_DONE rises, CE falls and FB rises. From then on every frame
+samples the coil at the calibrated tap and AMP moves C1's charge into C2 (3 pF, twice C1) with
+POL high. No comparator strobe and no reset of C2 follow, so C2 integrates the samples. C1's
+coil plates stay on the coil through AMP, so the charge moved is C1 times the coil's voltage
+at the tap less its voltage after the ring has died: the coil current's IR drop, up to
+20 mV, cancels. With FB high HOLD neither closes the op-amp's unity-feedback switches nor
+takes C2 out of the loop, so VOUT and the coil current stay steady through the frame, and
+the op-amp keeps the offset that the last HOLD before sensing stored on C0. The op-amp's 6 pF
+compensation stays in, which narrows the integrator's noise band.
+
+The feedback buffer puts the integrator's output across R_loop = 2 R_fb + R_coil. Its two
+halves are class-AB amplifiers of gain 1/2 about VCML, so VOUT_P and VOUT_N sit VOUT/2 either
+side of VCML, and either side can source or sink the 0.5 mA of full scale. Each frame the
+error field B_IN - beta I_coil moves the output by a fraction a of itself, so the loop settles
+to VOUT = B_IN R_loop / beta, whatever the coil's sensitivity and the tap. The loop's
+bandwidth follows from a by the exact discrete-time formula, about a f_frame / 2 pi for small
+a.
+
+A RECAL rise while sensing drops FB and raises CE at the next frame boundary, clears
+CAL_DONE and CAL_FAIL and runs the search again. A background field stays at the head, and
+below -10 uT the ring inverts, so a RECAL search follows the lobe's sign: if its first
+decision is 0 it steps while COMP is 0 and keeps tap k at the first COMP of 1. If no change
+of sign is seen by tap 15 it keeps the previous tap and sets CAL_FAIL, and sensing resumes
+at that tap. RST_N restarts everything with the power-on rule.
 
 Performance
 -----------
@@ -387,13 +436,17 @@ ends within one tap of its ring's peak without CAL_FAIL.
 Logic
 -----
 
-``rtl/mi_logic.sv`` is the frame sequencer and the search. The logic bench runs it in
-Icarus against the model: the design review's sign-chain sequences, a peak at tap 14, no
-ring at all, and 240 rings with seeded f_res, threshold and noise, half of them with RST_N
-pulsed during the search and half with MANUAL and TAP_SET changed during it. It checks each
-tap, flag, decision and frame count against the model and POL, RST2 and STROBE in every
-frame. Its reset test counts the outputs that are unknown from power-up, while reset is held
-and for four frames after its release.
+``rtl/mi_logic.sv`` is the frame sequencer, the search and the modes. A two-flop synchroniser
+asserts the reset at once and releases it on CLK's falling edge, the edge of the mode
+registers, so the wait is 24 frames whichever clock phase RST_N is released in. CE, FB, TAP,
+CAL_DONE and CAL_FAIL change only at mid-s7, 468.75 ns after FIRE. The logic bench runs the
+RTL in Icarus against the model: the design review's sign-chain sequences, a peak at tap 14,
+no ring at all, seeded rings with f_res, threshold and noise drawn, RST_N pulsed during the
+search, MANUAL and TAP_SET changed during it, the MANUAL skip, and RECAL searches under
+backgrounds of -30, -10 and +30 uT with both lobe signs. It checks each tap, flag, decision
+and frame count against the model, POL, RST2, STROBE, CE and FB in every frame, and the wait's
+length for a release in each clock phase. Its reset test counts the outputs that are unknown
+from power-up, while reset is held and for four frames after its release.
 
 The flow takes the logic through OpenROAD-flow-scripts on sky130hd with the slow (ss,
 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 % derate, on a die of 54.6 by

@@ -323,3 +323,11 @@ MANUAL stuck high in the logic testbench
    The bench's driver compared a slot counter of -1 before the first FIRE with -1, the value
    that meant no dip, and raised MANUAL, so every case skipped its search. The driver acts
    only once the slot count has started.
+
+Offset bench five times slower
+   With FB joined to the op-amp's clock gate by one AND-OR-invert cell (a21oi_2), the offset
+   bench took 180 to 400 s of CPU a sample in place of about 40 s, and the channel bench's
+   block decks slowed with it, although the gate's logic was unchanged while FB was low. Its
+   slower edges clock the compensation switch and the op-amp's switched-capacitor common-mode
+   feedback. FB now enters through two OR gates ahead of the original NAND (39 s at tt, the
+   same +0.5 mV threshold).

@@ -96,8 +96,12 @@ xiirst2 int_rst VSS VSS VDD VDD int_rst_b sky130_fd_sc_hd__inv_1
 * the unity-feedback switches, before C2c returns, so the HOLD compensation always stores the
 * HOLD level and never an output that C2c holds. The NMOS of the HOLD-compensation switch opens
 * one inverter after the PMOS. In sensing OCK stays high, so the same compensation narrows the
-* integrator's noise band, which its AMP settles within.
-xgck CMCLK hs FB VSS VSS VDD VDD OCK_B sky130_fd_sc_hd__a21oi_2
+* integrator's noise band, which its AMP settles within. FB enters through OR gates ahead of the
+* NAND, because an AND-OR-invert cell's slower edges on the compensation and CMFB clocks made
+* the offset bench five times slower.
+xckf CMCLK FB VSS VSS VDD VDD clock_fb sky130_fd_sc_hd__or2_1
+xhsf hs FB VSS VSS VDD VDD hs_fb sky130_fd_sc_hd__or2_1
+xgck clock_fb hs_fb VSS VSS VDD VDD OCK_B sky130_fd_sc_hd__nand2_2
 xick OCK_B VSS VSS VDD VDD OCK sky130_fd_sc_hd__inv_2
 
 * Select the sign
@@ -155,6 +159,8 @@ cwholdb hold_b VSS 2f
 cwholds hold_s VSS 2f
 cwfbb fb_b VSS 3f
 cwxfer transfer VSS 2f
+cwckf clock_fb VSS 2f
+cwhsf hs_fb VSS 2f
 cwceb ce_b VSS 2f
 cwrstb0 rst_b VSS 2f
 cwampb0 amp_b VSS 2f
