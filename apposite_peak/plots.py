@@ -203,7 +203,7 @@ def step_plot(spec, png):
     axes.set_xlabel("frames after the step (500 ns each)")
     axes.set_ylabel("|error field| (uT)")
     axes.legend(fontsize=7, ncol=3)
-    finish(figure, axes, png, "Error field after a +50 uT step, about the zero-field baseline")
+    finish(figure, axes, png, "Error field after a +50 uT step")
 
 
 def loop_taps_plot(spec, png):

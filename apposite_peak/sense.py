@@ -302,7 +302,7 @@ def figures(table, vdd, vdd_drv, r_wire, beta, logic_power_mw):
         step_errors_ut=step_errors,
         loop_gain=a,
         bandwidth_khz=loop.bandwidth_for(a) / 1e3,
-        nulling_error_pct=100 * abs(settled_error - baseline) / FULL_SCALE,
+        nulling_error_pct=100 * abs(settled_error) / FULL_SCALE,
         vout_mv=vout * 1e3,
         feedback_current_ma=current_ua * 1e-3,
         r_loop_ohm=r_loop,
@@ -348,7 +348,7 @@ def write_tables(folder, result, predicted, taps):
     fields = np.full(len(result.step_errors_ut), FULL_SCALE)
     modelled = predicted.respond(fields).b_err
     lines = ["frame,error_ut,model_error_ut"]
-    lines += [f"{frame},{measured - result.baseline_ut:.5f},{model_error:.5f}"
+    lines += [f"{frame},{measured:.5f},{model_error:.5f}"
               for frame, (measured, model_error) in enumerate(zip(result.step_errors_ut, modelled))]
     Path(folder, "step.csv").write_text("\n".join(lines) + "\n")
     lines = ["tap,s_mv_per_ut,a,bandwidth_khz,floor_pt"]
@@ -362,7 +362,7 @@ def report(result):
     print(f"sense_tap = {result.tap}")
     for frame, error in enumerate(result.step_errors_ut):
         print(f"step frame {frame:2d}: error {error:9.4f} uT")
-    print(f"baseline_error_ut = {result.baseline_ut:.4f}")
+    print(f"zero_field_error_ut = {result.baseline_ut:.4f}")
     print(f"loop_gain = {result.loop_gain:.4f}")
     print(f"bandwidth_khz = {result.bandwidth_khz:.2f}")
     print(f"nulling_error_pct = {result.nulling_error_pct:.4f}")
@@ -386,10 +386,12 @@ def model_loop(head, corner, logs, r_fb):
 
     The feedback buffer's gain is its secant over the first frame of a full-scale step, because its
     class-AB output gains less near rest, and the transistors' loop gain is taken from that step.
+    VOUT clips where the buffer's deck finds its largest current through R_loop.
     """
     c_ratio = float(np.mean(blocks.printed(logs["gain"], "integrator_gain")))
     g = blocks.one(logs["fbbuf"], "gain_step")
-    return loop.Loop.from_model(head, corner, TAP, c_ratio, g, r_fb)
+    swing = blocks.one(logs["fbbuf"], "full_scale_ma") * 1e-3 * (2 * r_fb + head.r_coil)
+    return loop.Loop.from_model(head, corner, TAP, c_ratio, g, r_fb, out_limits=(-swing, swing))
 
 
 def main(arguments=None):

@@ -10,7 +10,8 @@ and release RST_N. After a wait of 24 frames (12 us) the search runs, CAL_DONE r
 the chosen tap on TAP[3:0], and VOUT_P - VOUT_N then gives the field at 8 mV per uT.
 
 Every figure here comes from one ``signoff run signoff/mi_channel.toml``, made by ``make
-test`` in ``bash .ci/run`` on a fresh clone of commit 81a9f52. The op-amp, comparator and
+test`` in ``bash .ci/run`` on a fresh clone of commit 8405cd3, unless its text names another
+run. The op-amp, comparator and
 capacitor bank are simulated from their extracted layouts, and every other block from its
 schematic with junction areas and estimated wire loads. The noise figure is an estimate
 from ``.noise``. Figures marked *model* come from the Python model, whose parameters come
@@ -205,9 +206,9 @@ Performance
      - Source
    * - Calibrated tap from the coil voltage's peak
      - at most 1 tap
+     - 0.16
      - 0.15
-     - 0.15
-     - 0.06
+     - 0.05
      - transistors
    * - Calibrated tap from the sweep's peak
      - at most 1 tap
@@ -217,39 +218,51 @@ Performance
      - transistors
    * - Sampled amplitude's lag behind the coil voltage
      - at most 0.3 ns
-     - 0.065
-     - 0.087
-     - 0.054
+     - 0.067
+     - 0.091
+     - 0.055
      - transistors
    * - Tap 0 ahead of the coil voltage's peak
      - at least 1 tap
      - 2.14
      - 1.83
-     - 2.02
+     - 2.03
      - transistors
    * - Tap step over 1.62 to 1.98 V and 0 to 70 C
      - 1.0 to 2.0 ns
-     - 1.29 to 1.50
-     - 1.34 to 1.50
-     - 1.28 to 1.52
+     - 1.30 to 1.49
+     - 1.35 to 1.50
+     - 1.30 to 1.53
      - transistors
    * - Tap step, 10 fixed-seed mismatch samples
      - 1.0 to 2.0 ns
-     - 1.22 to 1.63
+     - 1.21 to 1.61
      - 
      - 
      - transistors
-   * - Op-amp phase margin, worst loop
+   * - Op-amp phase margin, calibration loops
      - at least 55 deg
-     - 70.6
-     - 67.2
-     - 75.6
+     - 90.0
+     - 90.4
+     - 89.9
+     - transistors
+   * - Op-amp phase margin, integrator loops
+     - at least 55 deg
+     - 79.8
+     - 80.6
+     - 79.2
      - transistors
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 97.7
-     - 96.4
-     - 98.9
+     - 97.4
+     - 96.0
+     - 98.6
+     - transistors
+   * - HOLD crossover with its compensation over without it
+     - at most 0.5 ratio
+     - 0.38
+     - 0.38
+     - 0.37
      - transistors
    * - AMP settling at the end of the window
      - at least 99.5 %
@@ -260,32 +273,32 @@ Performance
    * - Bias start-up
      - at most 10 us
      - 4.1
-     - 8.1
+     - 7.6
      - 3.1
      - transistors
    * - Detector offset, sigma of 30 samples
      - at most 3 mV
-     - 1.63
-     - 1.44
-     - 1.83
+     - 1.27
+     - 1.45
+     - 1.20
      - transistors
    * - Detector noise, estimate from ``.noise``
      - at most 300 uVrms
-     - 256
-     - 237
-     - 290
+     - 242
+     - 213
+     - 280
      - transistors
-   * - Supply power, wire excluded, logic included
+   * - Supply power in calibration, wire excluded, logic included
      - at most 1.5 mW
-     - 1.31
+     - 1.41
      - 
      - 
      - transistors and logic
    * - Model's sampled amplitude at its tap against the transistors'
      - at most 5 %
-     - 0.43
-     - 0.12
-     - 0.23
+     - 0.45
+     - 0.02
+     - 0.16
      - model
    * - Model's tap against the transistors' calibrated tap
      - at most 1 tap
@@ -293,18 +306,84 @@ Performance
      - 0
      - 0
      - model
+   * - Model's best-fit time offset against the transistors' sweep
+     - at most 0.25 taps
+     - 0.12
+     - 0.13
+     - 0.12
+     - model
    * - Model's tap from its own coil peak, block decks only
      - at most 1 tap
-     - 0.11
+     - 0.10
      - 
      - 
      - model
    * - Calibration success over 1,000 model runs, 10 % f_res spread (stretch)
      - at least 99 %
-     - 100
-     - 99.5
-     - 100
+     - 100.0
+     - 99.9
+     - 100.0
      - model
+   * - Error field left once a +50 uT step has settled (see below)
+     - at most 1 %
+     - 0.069
+     - 0.108
+     - 0.041
+     - transistors
+   * - Loop bandwidth at the sensing tap
+     - at least 100 kHz
+     - 267
+     - 174
+     - 408
+     - transistors
+   * - Recovery after a +100 uT overload
+     - at most 20 frames
+     - 7
+     - 8
+     - 5
+     - transistors
+   * - VOUT's move through HOLD at full scale
+     - at most 1 %
+     - 0.18
+     - 0.22
+     - 0.23
+     - transistors
+   * - Field noise floor at the sensing tap, estimate from ``.noise``
+     - at most 20 pT/rtHz
+     - 34.7
+     - 36.6
+     - 35.5
+     - transistors and model
+   * - Supply power sensing at zero field, wire excluded, logic included
+     - at most 1.5 mW
+     - 1.42
+     - 
+     - 
+     - transistors and logic
+   * - Model's per-frame loop gain against the transistors'
+     - at most 10 %
+     - 1.5
+     - 8.5
+     - 6.4
+     - model
+   * - Coil IR drop left in the integrated sample
+     - at most 5 %
+     - 0.007
+     - 0.041
+     - 0.104
+     - transistors
+   * - Feedback buffer's current into R_loop past full scale
+     - at least 0.5 mA
+     - 0.61
+     - 0.54
+     - 0.66
+     - transistors
+   * - Feedback buffer's closed-loop peaking
+     - at most 1 dB
+     - 0.0
+     - 0.0
+     - 0.0
+     - transistors
    * - Logic bench failures against the model
      - 0
      - 0
@@ -317,9 +396,15 @@ Performance
      - 
      - 
      - logic
-   * - Logic setup and hold slack, slow and fast libraries, 5 % derate
+   * - Logic setup slack, slow and fast libraries, 5 % derate
      - at least 0 ns
-     - 2.25, 0.111
+     - 1.249
+     - 
+     - 
+     - logic
+   * - Logic hold slack, slow and fast libraries, 5 % derate
+     - at least 0 ns
+     - 0.106
      - 
      - 
      - logic
@@ -331,12 +416,75 @@ Performance
      - logic
 
 The channel bench gives the calibration, lag, power and model comparison rows, the taps
-bench the step, the opamp_ac bench the margins, the settling bench the AMP settling, the
-startup bench the start-up time (the worse of a 1 us supply ramp and a start from the bias's
-zero-current state, sampled once a frame), the offset and noise benches the detector rows,
-the model bench the model's own tap, the logic bench the logic rows and the flow bench the
-slack and routing. The offset bench finds each sample's threshold within 0.5 mV by five
+bench the step, the opamp_ac bench the margins and the HOLD compensation, the settling bench
+the AMP settling, the startup bench the start-up time (the worse of a 1 us supply ramp and a
+start from the bias's zero-current state, sampled once a frame), the offset and noise benches
+the detector rows, the model bench the model's own tap, the sense bench the sensing rows, the
+coil_cds and fb_buffer decks their own rows, the logic bench the logic rows and the flow bench
+the slack and routing. The offset bench finds each sample's threshold within 0.5 mV by five
 decisions of a successive approximation.
+
+The sense bench of that run printed the error field's move from the zero-field frames that
+precede the step (0.68, 0.96 and 0.65 %). After a MANUAL skip the zero-field error had not
+settled in those frames (-0.31, -0.42 and -0.30 uT), so the row now takes the settled error
+itself, and the figures above were recomputed from the same run's sense tables by the current
+bench code.
+
+Sensing performance
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - This channel, tt / ss_cold / ff_hot
+     - The seed chip
+   * - Range
+     - +-50 uT (0.5 mA, VOUT +-407 mV at tt)
+     - +-120 uT
+   * - Bandwidth
+     - 267 / 174 / 408 kHz at tap 2
+     - 31 kHz
+   * - Linearity, best-line deviation over -50 to +50 uT
+     - 0.014 % of full scale at tt (``runs/linearity.rst``)
+     -
+   * - Noise floor, estimate from ``.noise``
+     - 34.7 / 36.6 / 35.5 pT/rtHz (project limit 20)
+     - 8 pT/rtHz
+   * - Dynamic range, full scale over the rms noise in the bandwidth
+     - 69 dB at tt
+     - 99 dB
+   * - Supply power at zero field, wire excluded
+     - 1.42 mW at tt
+     - 1.97 mW
+
+The seed chip's figures are those that *An Automatic Loop Gain Enhancement Technique in
+Magnetoimpedance-Based Magnetometer* reports for its single-coil loop. Its range and noise
+come with a larger coil constant and a longer integration, so its bandwidth is a tenth of this
+channel's.
+
+.. image:: step.png
+
+The error field after a +50 uT step, frame by frame. Dots are the transistors (sense bench),
+lines the loop model run from the same corner's block decks with the feedback buffer's step
+gain. The first frame's error falls by the per-frame loop gain a: 0.55, 0.41 and 0.68 at tt,
+ss_cold and ff_hot, against the model's 0.54, 0.38 and 0.64. The step tables were redrawn from
+the run's tables by the current bench code, whose model clips VOUT at the buffer's measured
+swing.
+
+.. image:: loop_taps.png
+
+The model's bandwidth (solid) and noise floor (dashed) at every tap, with the transistors'
+bandwidth at tap 2. Taps 6 to 13 sample the inverted lobe or a zero crossing, where the loop
+would not settle, and are left out. The calibrated tap gives the widest band and the lowest
+floor at every corner.
+
+At full scale at ss_cold VOUT_N sits 205 mV above VSS and VOUT_P 874 mV below VDD, and the
+op-amp's comparator followers reach within 44 mV of VDD, which leaves the comparator idle
+while sensing. VOUT moves by 0.18 to 0.23 % of full scale through HOLD, apart from a spike of
+40 to 57 mV under a nanosecond as the sampling gates open. The loop recovers from a +100 uT
+overload held for three frames within 7, 8 and 5 frames. The coil's IR drop reaches the
+integrated sample at under 0.11 % of itself (coil_cds deck).
 
 Tap sweep
 ---------
@@ -344,7 +492,7 @@ Tap sweep
 .. image:: sweep.png
 
 The channel bench sweeps all 16 taps under MANUAL during the wait and then runs the
-search. Dots are the transistors' held samples, lines the model's, squares the calibrated
+search. Dots are the transistors' samples at the sampling instant, lines the model's, squares the calibrated
 taps and dotted lines the coil voltage's peak at each corner. The sampled amplitude peaks at
 the tap nearest the coil voltage's peak, and the search keeps that tap at every corner.
 
@@ -354,7 +502,7 @@ Detector offset and noise
 .. image:: offset.png
 
 Each dot is one fixed-seed mismatch sample of the offset bench, the signed difference
-Vs(k+1) - Vs(k) at which COMP flips. Without mismatch the threshold is +0.5, -1.5 and
+Vs(k+1) - Vs(k) at which COMP flips. Without mismatch the threshold is +0.5, -0.5 and
 +0.5 mV at tt, ss_cold and ff_hot with the five decisions of this bench.
 
 .. image:: noise.png
@@ -367,10 +515,14 @@ Model
 -----
 
 ``apposite_peak/model.py`` holds the channel's equations: the head's damped ring driven by
-the wire current's ramp, the coil pins and C1 following it through the measured lags, the
-share of later coil moves that C1's floating reference plate takes until HOLD, tap
-quantization at the measured tap instants, the detector's threshold and noise for each
-decision, the delay line's jitter, and the search decision by decision. Each parameter comes
+the wire current's ramp and scaled by the field, the coil pins and C1 following it through
+the measured lags, the share of the ring that the coil's load leaves at the pins, the step
+that the sampling gate leaves on C1, tap quantization at the measured tap instants, the
+detector's threshold and noise for each decision, the delay line's jitter, and the search
+decision by decision, with the RECAL rule beside the power-on one.
+``apposite_peak/loop.py`` holds the sensing loop: one integration a frame, the per-frame
+loop gain a = (C1/C2) S g beta / R_loop, the exact bandwidth of the discrete loop, clipping
+and recovery, the staircase's linearity and the noise floor over the taps. Each parameter comes
 from a block deck run at the same corner inside the bench, and the bench prints it with the
 deck's name.
 
@@ -394,39 +546,49 @@ deck's name.
      - 0.407 ns
    * - Coil pins' lag, C1's lag
      - ``benches/frontend.spice``
-     - 37, 64 ps
+     - 36, 63 ps
      - 41, 84 ps
-     - 33, 53 ps
-   * - Held share of C1's voltage
+     - 31, 53 ps
+   * - Ring kept at the pins under R_fb and the feedback buffer
      - ``benches/frontend.spice``
-     - 0.934
-     - 0.938
-     - 0.928
-   * - Calibration gain C1/C2c
+     - 0.995
+     - 0.997
+     - 0.993
+   * - Calibration gain C1/C2c, integrator gain C1/C2
      - ``benches/cap_ratio.spice``
-     - 3.987
-     - 3.989
-     - 3.986
+     - 3.987, 0.500
+     - 3.989, 0.500
+     - 3.986, 0.500
    * - Detector threshold without mismatch
      - ``benches/offset.spice``
      - +0.5 mV
-     - -1.5 mV
+     - -0.5 mV
      - +0.5 mV
    * - Detector noise
      - ``benches/noise.spice``
-     - 256 uV
-     - 237 uV
-     - 290 uV
+     - 242 uV
+     - 213 uV
+     - 280 uV
+   * - Frame noise in sensing, tracked sample and AMP
+     - ``benches/noise.spice``
+     - 365 uV
+     - 346 uV
+     - 410 uV
    * - One delay stage's jitter, estimate from ``.noise``
      - ``benches/jitter.spice``
-     - 0.27 ps
-     - 0.17 ps
-     - 4.9 ps
-   * - SMPL's fall after FIRE, taps 0 and 15
-     - ``benches/taps.spice``
-     - 2.24, 23.07 ns
-     - 2.71, 24.36 ns
-     - 2.11, 24.42 ns
+     - 4.1 ps
+     - 0.66 ps
+     - 5.6 ps
+   * - Feedback buffer's gain over a step's first frame
+     - ``benches/fb_buffer.spice``
+     - 0.84
+     - 0.73
+     - 0.79
+
+The jitter deck now bisects its input to the stage's switching point. Its DC sweep alone had
+left the output at 1.74 V at tt, where the stage does not switch, and the earlier figures of
+0.27 and 0.17 ps at tt and ss_cold came from that. At ss_cold the bisected figure stays low;
+its cause was not looked for.
 
 The success rate draws f_res evenly within 10 % of 50 MHz for each of 1,000 seeded runs,
 with the detector's threshold spread by the specification's 3 mV sigma around the corner's
@@ -449,10 +611,10 @@ length for a release in each clock phase. Its reset test counts the outputs that
 from power-up, while reset is held and for four frames after its release.
 
 The flow takes the logic through OpenROAD-flow-scripts on sky130hd with the slow (ss,
-1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 % derate, on a die of 54.6 by
-54.6 um. The flow bench times the routed design with one library loaded at a time. The
-logic takes 0.049 mW at 16 MHz by the flow's power report (the fast library, OpenSTA's
-default switching activity), which the supply power includes.
+1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5 % derate. The flow bench times
+the routed design with one library loaded at a time: 1.249 ns of setup slack and 0.106 ns of
+hold slack. The logic takes 0.069 mW at 16 MHz by the flow's power report (the fast library,
+OpenSTA's default switching activity), which the supply power includes.
 
 Drawn cells
 -----------
@@ -468,13 +630,13 @@ deck and Magic's full rules and an LVS match.
      - Size
      - Own row, tt / ss_cold / ff_hot
    * - ota
-     - 260 x 305 um
-     - HOLD phase margin 98.5 / 68.1 / 111.5 deg
+     - 260 x 309 um
+     - HOLD phase margin 98.9 / 103.4 / 99.7 deg
    * - comparator
      - 16.7 x 15.4 um
      - decision time at 1 mV 2.27 / 3.22 / 1.84 ns
    * - cap_bank
-     - 159 x 220 um
+     - 159 x 279 um
      - calibration gain 3.987 / 3.989 / 3.986
 
 .. image:: layout_ota.png
@@ -485,29 +647,37 @@ deck and Magic's full rules and an LVS match.
    :width: 25%
 
 The op-amp's input pair is one interdigitated array with a dummy at each end, and its
-twin devices sit side by side in one orientation with mirrored wiring. Clock tracks keep
-2.4 um from quiet nets. The comparator's input pair is interdigitated with dummies, and
-the capacitor bank's 375 fF units form a common-centroid array in a ring of dummies, with
-VSS shields between summing-node and output wires.
+twin devices sit side by side with mirrored wiring. The twins MP3/MP4, MP14/MP15 and
+MP14C/MP15C have odd finger counts and are drawn as mirror images of each other, which swaps
+their source and drain sides, and the HOLD compensation's switches MXP and MXN are one finger
+each. Clock tracks keep 2.4 um from quiet nets. The comparator's input pair is interdigitated
+with dummies, and the capacitor bank's 375 fF units form a common-centroid array in a ring of
+dummies, with VSS shields between summing-node and output wires. C2's eight units a side take
+two rows of their own at the array's edges, each with two dummies, so that C2 shares the
+array's centre with C0, C1 and C2c.
+
+The feedback buffer, the wire driver, the delay line and its bias, the tap MUX and the
+sampler's gates run from their schematics with estimated wire loads.
 
 Power
 -----
 
-At tt the channel draws 1.264 mW from VDD and VDD_DRV once the wire's own dissipation is
-taken off, averaged over whole frames after calibration in the channel bench. The logic's
-0.049 mW from the flow's power report is added to that, which gives the judged 1.313 mW
-against 1.5 mW. The wire driver's last stage is sized for a pull-up resistance near 1 ohm,
-because its conduction loss during the 62.5 ns pulse counts in this figure and the wire's
-does not.
+At tt the channel draws 1.340 mW from VDD and VDD_DRV over the search's frames once the
+wire's own dissipation is taken off, the feedback buffer's 39 uA of rest current included.
+The logic's 0.069 mW from the flow's power report is added to that, which gives the judged
+1.409 mW against 1.5 mW. Sensing at zero field the channel draws 1.418 mW with the logic. At
+full scale the coil current adds about 0.9 mW from VDD. The wire driver's last stage is sized
+for a pull-up resistance near 1 ohm, because its conduction loss during the 62.5 ns pulse
+counts in this figure and the wire's does not.
 
 Limitations
 -----------
 
-Without mismatch the detector's threshold is +0.75, -1.75 and +0.75 mV at tt, ss_cold and
-ff_hot in runs of the offset bench with six decisions, and at ss_cold the two frames of a
-pair differ in gain by 0.12 mV at COMP for each mV of coil level. Three attempts at it are
-recorded in ``runs/detector_offset.rst``. The channel bench takes about 20 minutes of CPU a
-corner, over the 15 minutes that the architecture budgets, and an offset sample about 52 s
-against 20 s (``runs/cpu_time.rst``). Both stand in ``signoff/pending``. The logic's reset
-is asynchronous and has no synchroniser, so its release is not timed; RST_N must be
-released away from a CLK edge.
+The field noise floor is 34.7 to 36.6 pT/rtHz against the project's 20. The op-amp's noise
+above the integrator's loop bandwidth sets it (``runs/sense_noise.rst``). Without mismatch
+the detector's threshold is within 0.5 mV of zero at every corner at the channel's coil level,
+but at ss_cold it moves to -10.5 mV at a coil level of 150 mV (``runs/detector_offset.rst``).
+A RECAL under a background that leaves a total field within about 6 uT of zero can end at a
+wrong tap without CAL_FAIL, in up to 24 % of seeded model runs at -12 uT. After a MANUAL skip
+the zero-field error settles over about ten frames. The whole CI takes longer than its 45
+minutes. All of these stand in ``signoff/pending``.

@@ -12,6 +12,23 @@ cover. They are records, not timed tests. Unless a row says otherwise, each was 
      - Budget
      - Recorded
      - Source
+   * - Whole CI with the sensing loop
+     - 45 min on 8 cores
+     - 4636 s (77.3 min) for ``make test``, exit 0: SIGNOFF PASS for ota, comparator and
+       cap_bank, and SIGNOFF OPEN for mi_channel with 34 of 35 rows met and 4 of 4 faults
+       caught, the open row (noise_floor) in ``signoff/pending``. The run shared the cores with
+       ``make linearity`` for its first 60 minutes, and the sense bench started 38 minutes in
+     - ``bash .ci/run`` on a fresh clone of commit 8405cd3, with an empty HOME and CI=true
+   * - Channel bench at tt, ss_cold and ff_hot, with the feedback buffer and sensing frames
+     - about 60 frames for the longest transient
+     - 33 whole frames a corner, 49,566, 49,118 and 49,867 accepted time points, 1619, 1628
+       and 1628 s of ngspice CPU
+     - the same run, lines ``channel_frames``, ``channel_time_points`` and "ngspice used"
+   * - Sense bench at tt, ss_cold and ff_hot
+     - about 50 frames
+     - 28 frames to the step, then 11, 12 and 8 frames to settle, 3 of overload and 7, 8 and 5
+       of recovery: 49, 51 and 44 frames; about 32 minutes of ngspice CPU a corner
+     - the same run, its ngspice logs' ``sense:`` lines and the processes' CPU times
    * - Whole CI
      - 30 min on 8 cores
      - 1633 s (27.2 min) for ``make test``, ending SIGNOFF PASS for every configuration: ota,

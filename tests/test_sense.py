@@ -93,11 +93,12 @@ def test_loop_gain_and_bandwidth():
         assert result.bandwidth_khz == pytest.approx(loop.bandwidth_for(a) / 1e3, rel=0.03)
 
 
-def test_nulling_error_is_taken_against_the_baseline():
+def test_nulling_error_is_the_settled_error():
     result = figures(baseline=0.3, residual=0.25)
-    print(f"nulling error {result.nulling_error_pct:.3f} %")
+    print(f"nulling error {result.nulling_error_pct:.3f} % over a zero-field error of {result.baseline_ut:.2f} uT")
     left = 0.5 ** 10 * (50 - 0.25)
-    assert result.nulling_error_pct == pytest.approx(100 * (0.25 + left) / 50, abs=0.002)
+    assert result.nulling_error_pct == pytest.approx(100 * (0.3 + 0.25 + left) / 50, abs=0.002)
+    assert result.baseline_ut == pytest.approx(0.3, abs=1e-3)
 
 
 def test_full_scale_readings():

@@ -25,43 +25,57 @@ When the search ends, FB rises and the channel senses at the kept tap. Each fram
 
 ## Results
 
-Every figure here comes from one run of `make test` on a fresh clone of commit 81a9f52 (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner. The source column says whether a figure comes from transistors (with the extracted detector), from the model or from the logic.
+Every figure here comes from one run of `make test` on a fresh clone of commit 8405cd3 (`bash .ci/run`, recorded in `runs/cpu_time.rst`), which runs `signoff run signoff/mi_channel.toml` at the three corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The op-amp, comparator and capacitor bank are simulated from their extracted layouts, every other block from its schematic with junction areas and estimated wire loads. Where a row sweeps supply (1.62, 1.8, 1.98 V) and temperature (0, 27, 70 C), the figure is the worst over that sweep at the corner. The source column says whether a figure comes from transistors (with the extracted detector), from the model or from the logic. The project's own rows are sample_lag, tap0_lead, tap_step_mismatch, hold_compensation, amp_settling, model_time_offset, model_peak, the sensing rows from field_nulling to model_loop_gain, coil_cds and the feedback buffer's two rows; the rest are the specification's.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
-|---|---|---|---|---|---|---|
-| Calibrated tap against the induced-voltage peak (`cal_peak_error_taps`) | at most 1 tap | 0.15 | 0.15 | 0.06 | channel | transistors |
-| Calibrated tap against the sweep's peak (`tap_error`) | at most 1 tap | 0 | 0 | 0 | channel | transistors |
-| Supply power, wire excluded, the logic's 0.049 mW from the flow included (`power_mw`) | at most 1.5 mW at tt | 1.31 | | | channel | transistors and logic |
-| Tap step (`step_ns`) | 1.0 to 2.0 ns | 1.29 to 1.50 | 1.34 to 1.50 | 1.28 to 1.52 | taps | transistors |
-| Op-amp phase margin, calibration loops (`pm_cal_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | transistors |
-| Op-amp phase margin, integrator loops (`pm_int_deg`) | at least 55 deg | 70.6 | 67.2 | 75.6 | opamp_ac | transistors |
-| Common-mode loop phase margin (`pm_cm_deg`) | at least 55 deg | 97.7 | 96.4 | 98.9 | opamp_ac | transistors |
-| Bias start-up, worse of a 1 us ramp and a start from zero current (`settle_us`) | at most 10 us | 4.1 | 8.1 | 3.1 | startup | transistors |
-| Detector offset, sigma of 30 mismatch samples (`offset_mv`) | at most 3 mV | 1.63 | 1.44 | 1.83 | offset | transistors |
-| Detector noise, estimate from `.noise` (`noise_uv`) | at most 300 uVrms | 256 | 237 | 290 | noise | transistors |
-| Model's sampled amplitude at its tap against the transistors' (`model_amplitude_error_pct`) | at most 5 % | 0.43 | 0.12 | 0.23 | channel | model |
-| Model's tap against the transistors' calibrated tap (`model_tap_diff`) | at most 1 tap | 0 | 0 | 0 | channel | model |
-| Calibration success over 1,000 model runs, 10 % f_res spread (`model_success_pct`, stretch) | at least 99 % | 100 | 99.5 | 100 | channel | model |
-| Logic bench failures against the model (`failures`) | 0 | 0 | | | logic | logic |
-| Unknown outputs after reset in Icarus (`reset_unknowns`) | 0 | 0 | | | logic | logic |
-| Setup slack, slow and fast libraries, 5 % derate (`setup_slack_ns`) | at least 0 ns | 2.25 | | | flow | logic |
-| Hold slack, slow and fast libraries, 5 % derate (`hold_slack_ns`) | at least 0 ns | 0.111 | | | flow | logic |
-| Routing and DRC violations (`route_violations`) | 0 | 0 | | | flow | logic |
-| Tap 0 ahead of the coil voltage's peak (`tap0_lead_taps`, the project's own row) | at least 1 tap | 2.14 | 1.83 | 2.02 | channel | transistors |
-| Sampled amplitude's lag behind the coil voltage (`sample_lag_ns`, the project's own row) | at most 0.3 ns | 0.065 | 0.087 | 0.054 | channel | transistors |
-| AMP settling at the end of the window, largest step (the project's own row) | at least 99.5 % | 99.99 | 99.91 | 100.00 | settling | transistors |
-| Tap step, 10 fixed-seed mismatch samples (the project's own row) | 1.0 to 2.0 ns | 1.22 to 1.63 | | | taps | transistors |
-| Model's tap against its own coil peak, block decks only (`peak_error_taps`, the project's own row) | at most 1 tap | 0.11 | | | model | model |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Calibrated tap from the coil voltage's peak (`calibration_peak`) | at most 1 tap | 0.16 | 0.15 | 0.05 | transistors |
+| Calibrated tap from the sweep's peak (`calibration_tap`) | at most 1 tap | 0 | 0 | 0 | transistors |
+| Sampled amplitude's lag behind the coil voltage (`sample_lag`) | at most 0.3 ns | 0.067 | 0.091 | 0.055 | transistors |
+| Tap 0 ahead of the coil voltage's peak (`tap0_lead`) | at least 1 tap | 2.14 | 1.83 | 2.03 | transistors |
+| Tap step over 1.62 to 1.98 V and 0 to 70 C (`tap_step`) | 1.0 to 2.0 ns | 1.30 to 1.49 | 1.35 to 1.50 | 1.30 to 1.53 | transistors |
+| Tap step, 10 fixed-seed mismatch samples (`tap_step_mismatch`) | 1.0 to 2.0 ns | 1.21 to 1.61 |  |  | transistors |
+| Op-amp phase margin, calibration loops (`phase_margin_calibration`) | at least 55 deg | 90.0 | 90.4 | 89.9 | transistors |
+| Op-amp phase margin, integrator loops (`phase_margin_integrator`) | at least 55 deg | 79.8 | 80.6 | 79.2 | transistors |
+| Common-mode loop phase margin (`phase_margin_common_mode`) | at least 55 deg | 97.4 | 96.0 | 98.6 | transistors |
+| HOLD crossover with its compensation over without it (`hold_compensation`) | at most 0.5 ratio | 0.38 | 0.38 | 0.37 | transistors |
+| AMP settling at the end of the window (`amp_settling`) | at least 99.5 % | 99.99 | 99.91 | 100.00 | transistors |
+| Bias start-up (`bias_startup`) | at most 10 us | 4.1 | 7.6 | 3.1 | transistors |
+| Detector offset, sigma of 30 mismatch samples (`detector_offset`) | at most 3 mV | 1.27 | 1.45 | 1.20 | transistors |
+| Detector noise, estimate from `.noise` (`detector_noise`) | at most 300 uVrms | 242 | 213 | 280 | transistors |
+| Supply power in calibration, wire excluded, logic included (`supply_power`) | at most 1.5 mW | 1.41 |  |  | transistors and logic |
+| Model's sampled amplitude at its tap against the transistors' (`model_amplitude`) | at most 5 % | 0.45 | 0.02 | 0.16 | model |
+| Model's tap against the transistors' calibrated tap (`model_tap`) | at most 1 tap | 0 | 0 | 0 | model |
+| Model's best-fit time offset against the transistors' sweep (`model_time_offset`) | at most 0.25 taps | 0.12 | 0.13 | 0.12 | model |
+| Model's tap from its own coil peak, block decks only (`model_peak`) | at most 1 tap | 0.10 |  |  | model |
+| Calibration success over 1,000 model runs, 10 % f_res spread (stretch) (`model_calibration_success`) | at least 99 % | 100.0 | 99.9 | 100.0 | model |
+| Error field left once a +50 uT step has settled (`field_nulling`) * | at most 1 % | 0.069 | 0.108 | 0.041 | transistors |
+| Loop bandwidth at the sensing tap (`sense_bandwidth`) | at least 100 kHz | 267 | 174 | 408 | transistors |
+| Recovery after a +100 uT overload (`overload_recovery`) | at most 20 frames | 7 | 8 | 5 | transistors |
+| VOUT's move through HOLD at full scale (`vout_droop`) | at most 1 % | 0.18 | 0.22 | 0.23 | transistors |
+| Field noise floor at the sensing tap, estimate from `.noise` (`noise_floor`) | at most 20 pT/rtHz | 34.7 | 36.6 | 35.5 | transistors and model |
+| Supply power sensing at zero field, wire excluded, logic included (`sense_power`) | at most 1.5 mW | 1.42 |  |  | transistors and logic |
+| Model's per-frame loop gain against the transistors' (`model_loop_gain`) | at most 10 % | 1.5 | 8.5 | 6.4 | model |
+| Coil IR drop left in the integrated sample (`coil_cds`) | at most 5 % | 0.007 | 0.041 | 0.104 | transistors |
+| Feedback buffer's current into R_loop past full scale (`fb_buffer_full_scale`) | at least 0.5 mA | 0.61 | 0.54 | 0.66 | transistors |
+| Feedback buffer's closed-loop peaking (`fb_buffer_peaking`) | at most 1 dB | 0.0 | 0.0 | 0.0 | transistors |
+| Logic bench failures against the model (`logic_bench`) | 0 | 0 |  |  | logic |
+| Unknown logic outputs after reset (`logic_reset`) | 0 | 0 |  |  | logic |
+| Logic setup slack, slow and fast libraries, 5 % derate (`flow_setup_slack`) | at least 0 ns | 1.249 |  |  | logic |
+| Logic hold slack, slow and fast libraries, 5 % derate (`flow_hold_slack`) | at least 0 ns | 0.106 |  |  | logic |
+| Logic routing and DRC violations (`flow_route`) | 0 | 0 |  |  | logic |
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The model keeps the same tap from its block decks alone. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints; two rows of the project's own stand there after three recorded attempts each (`runs/release.rst`).
+\* That run printed the error's move from the zero-field frames, 0.68, 0.96 and 0.65 %, while the zero-field error had not settled after a MANUAL skip. The figures in the table are the settled error itself, recomputed by the current `apposite_peak/sense.py` from the same run's sense tables.
+
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The sense bench then settles a +50 uT step to VOUT = 407 mV at tt (R_loop 814.6 ohm, 8.14 mV per uT, 0.4997 mA in the coil), with a per-frame loop gain of 0.55, 0.41 and 0.68 at tt, ss_cold and ff_hot. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints: the noise floor (34.7 to 36.6 pT/rtHz against 20), the detector's level-dependent offset at ss_cold, a recalibration under a background that nearly cancels the calibration field, the op-amp's twin orientation and the CI's 45 minutes.
 
 The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
 
 | Cell | Size | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota | 260 x 305 um | Phase margin in HOLD at unity feedback, at least 55 deg | 98.5 | 68.1 | 111.5 |
+| ota | 260 x 309 um | Phase margin in HOLD at unity feedback, at least 55 deg | 98.9 | 103.4 | 99.7 |
 | comparator | 16.7 x 15.4 um | Decision time at 1 mV, at most 10 ns | 2.27 | 3.22 | 1.84 |
-| cap_bank | 159 x 220 um | Calibration gain C1/C2c as the summing node sees it, 3.96 to 4.04 | 3.987 | 3.989 | 3.986 |
+| cap_bank | 159 x 279 um | Calibration gain C1/C2c as the summing node sees it, 3.96 to 4.04 | 3.987 | 3.989 | 3.986 |
 
 ![Op-amp](doc/layout_ota.png) ![Comparator](doc/layout_comparator.png) ![Capacitor bank](doc/layout_cap_bank.png)
 
@@ -69,7 +83,11 @@ The tap sweep at each corner, with the model's samples and the calibrated taps, 
 
 ![Tap sweep](doc/sweep.png)
 
-`doc/datasheet.rst` is the user guide, with the calibration trace, the offset samples and the noise terms.
+The error field after the +50 uT step at each corner, transistors against the loop model from the same run's block decks (the step tables redrawn by the current `apposite_peak/sense.py`, whose model clips VOUT where the feedback buffer's deck finds its largest current, `runs/linearity.rst`):
+
+![Step response](doc/step.png)
+
+`doc/datasheet.rst` is the user guide, with the calibration trace, the sensing curves, the offset samples and the noise terms.
 
 ## Use
 
@@ -78,7 +96,7 @@ Two commands cover the work:
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make channel` | Builds the netlists, the logic for d_cosim, the three layouts and the logic's OpenROAD flow, runs the channel bench at tt (a supply ramp, a 16-tap sweep under MANUAL during the 24-frame wait, then the power-on search, with the block decks and the model beside it), prints its figures and draws `build/plots/sweep_tt.png` and `build/plots/calibration_tt.png` | 29.6 minutes from a fresh clone with an empty HOME, beside a whole `make test` on the same cores (the flow takes about 3 minutes and the channel bench about 20 on their own) |
-| `make test` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` | 27.2 minutes (1633 s) in the CI run of commit 7a79d90 on a fresh clone, 1632 s in that of 81a9f52 |
+| `make test` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` side by side, runs pytest and prints `signoff/pending` | 77.3 minutes (4636 s) in the CI run of commit 8405cd3 on a fresh clone, beside a linearity run for 60 of them |
 
 Both need, on the PATH: ngspice 45 with XSPICE, d_cosim and `vlnggen`, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD and Yosys, and `signoff`. They also need `PDK_ROOT` pointing at the folder that holds `sky130A`, OpenROAD-flow-scripts in `FLOW_HOME` (by default `/opt/orfs/flow`), and Python 3.11 with pip. Make installs NumPy, Matplotlib and pytest with pip where they are missing, and creates the `.xschem` folder that xschem needs in `HOME`, so both commands run with an empty `HOME` and nothing installed by hand. `make plots-layout` also needs `PYTHON_EXE`, a Python with the klayout module. `.ci/run` installs make and rsync with apt, checks the tools and runs `make test`.
 
