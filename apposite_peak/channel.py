@@ -427,16 +427,22 @@ def compare(result, predicted):
     }
 
 
+def bench_settings():
+    """The run folder, supplies, corner files and logic library that signoff gives a channel bench."""
+    folder = Path(blocks.environment("SIGNOFF_DIR"))
+    vdd = float(blocks.environment("SIGNOFF_VDD"))
+    vdd_drv = float(os.environ.get("SIGNOFF_VDD_DRV") or vdd)
+    header = blocks.environment("SIGNOFF_HEADER")
+    netlist = blocks.environment("SIGNOFF_NETLIST")
+    cosim = ROOT / "build" / "rtl" / "mi_logic_cosim.so"
+    if not cosim.is_file():
+        raise BenchError(f"{cosim} is missing; run make rtl")
+    return folder, vdd, vdd_drv, header, netlist, cosim
+
+
 def main():
     try:
-        folder = Path(blocks.environment("SIGNOFF_DIR"))
-        vdd = float(blocks.environment("SIGNOFF_VDD"))
-        vdd_drv = float(os.environ.get("SIGNOFF_VDD_DRV") or vdd)
-        header = blocks.environment("SIGNOFF_HEADER")
-        netlist = blocks.environment("SIGNOFF_NETLIST")
-        cosim = ROOT / "build" / "rtl" / "mi_logic_cosim.so"
-        if not cosim.is_file():
-            raise BenchError(f"{cosim} is missing; run make rtl")
+        folder, vdd, vdd_drv, header, netlist, cosim = bench_settings()
         head = model.Head.from_deck()
         corner_name, logic_power_mw = flow.logic_power(ROOT)
         print(f"channel: the logic takes {logic_power_mw:.4f} mW at 16 MHz, the {corner_name} corner of the flow's "

@@ -401,14 +401,7 @@ def main(arguments=None):
         print(f"sense: unknown arguments {arguments}; the only one is staircase", file=sys.stderr)
         return 2
     try:
-        folder = Path(blocks.environment("SIGNOFF_DIR"))
-        vdd = float(blocks.environment("SIGNOFF_VDD"))
-        vdd_drv = float(os.environ.get("SIGNOFF_VDD_DRV") or vdd)
-        header = blocks.environment("SIGNOFF_HEADER")
-        netlist = blocks.environment("SIGNOFF_NETLIST")
-        cosim = ROOT / "build" / "rtl" / "mi_logic_cosim.so"
-        if not cosim.is_file():
-            raise BenchError(f"{cosim} is missing; run make rtl")
+        folder, vdd, vdd_drv, header, netlist, cosim = channel.bench_settings()
         head = model.Head.from_deck()
         _, logic_power_mw = flow.logic_power(ROOT)
 
@@ -425,7 +418,8 @@ def main(arguments=None):
             levels, vout, linearity = staircase(table)
             model_vout = [predicted.steady_vout(level) * 1e3 for level in levels]
             model_linearity = loop.linearity_pct(predicted)
-    except (BenchError, blocks.BlockError, flow.FlowError, model.ModelError, loop.LoopError, waves.WaveError) as error:
+    except (BenchError, channel.BenchError, blocks.BlockError, flow.FlowError, model.ModelError, loop.LoopError,
+            waves.WaveError) as error:
         print(f"sense: {error}", file=sys.stderr)
         return 1
     if stairs:

@@ -166,3 +166,9 @@ def test_staircase_with_a_missing_level_fails():
     table = {"time": time, "field": field, "vout_p": 0.45 + field * 4e-3, "vout_n": 0.45 - field * 4e-3}
     with pytest.raises(sense.BenchError, match="fewer field levels"):
         sense.staircase(table)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert sense.main([]) == 1
+    assert sense.main(["sideways"]) == 2
