@@ -199,7 +199,8 @@ benches named here are entries of ``signoff/mi_channel.toml``.
        drops its held share and takes the step that the gate leaves on C1 as its pedestal.
      - The channel bench prints, for each calibration frame A, C1 after SMPL, C1 in HOLD and
        the op-amp's output after AMP over -G (``amp_charge_ratio`` 1.0027 and
-       ``hold_read_ratio`` 0.936 at tt, ``runs/sampled_amplitude.rst``). Row model_amplitude.
+       ``hold_read_ratio`` 0.936 at tt, ``runs/sampled_amplitude.rst``; 1.0005 and 0.936 in the
+       whole CI run of 8405cd3). Row model_amplitude.
    * - E2
      - The 6 pF HOLD compensation's switch (standard NMOS W 4) barely conducted at the output
        common mode at 1.62 V and 0 C.
@@ -219,7 +220,9 @@ benches named here are entries of ``signoff/mi_channel.toml``.
      - The settling bench prints the headroom of both follower outputs to each rail, in
        both directions of its step. The sense bench prints the same at full scale.
      - ``buffer_headroom_high_mv`` and ``buffer_headroom_low_mv`` of the settling and sense
-       benches.
+       benches: 111 mV to VDD and 1172 mV to VSS in the settling bench at ss_cold, 1.62 V and
+       0 C, and 44 mV to VDD in sensing at full scale at ss_cold, where the followers drive only
+       the comparator, which is idle then.
    * - E5
      - The wait lasted 23 or 24 frames by the clock phase of RST_N's release.
      - medium
@@ -246,7 +249,8 @@ benches named here are entries of ``signoff/mi_channel.toml``.
      - Run time is recorded in frames and accepted time points. The jitter deck's DC sweep left
        the stage's output far from mid-rail at tt and ss_cold (1.74 V at tt), so those two
        figures were the low ones. It now bisects the input to the switching point, and the
-       stage jitter reads about 4 to 6 ps at every corner.
+       stage jitter reads 4.1, 0.66 and 5.6 ps at tt, ss_cold and ff_hot. The low ss_cold
+       figure was not looked into.
      - ``channel_frames`` and ``channel_time_points``, ``sense_time_points``, and
        ``runs/cpu_time.rst``. The jitter figure at three corners in the datasheet.
    * - P1
