@@ -28,3 +28,35 @@ floor is 34.7 pT/rtHz at tt (``signoff sim signoff/mi_channel.toml sense --corne
 The row stays in ``signoff/pending`` with this figure. The noise above the loop bandwidth
 comes from the op-amp's second stage and outputs, and the next attempt is aimed there (a
 larger load on the outputs in sensing, or a lower second-stage noise).
+
+Attempt 2: a load on the op-amp's outputs, tried on a copy of the deck
+--------------------------------------------------------------------
+
+A copy of the noise deck's sensing run at tt (the cells of ``signoff sim
+signoff/mi_channel.toml model --corner tt`` and the sampler of commit 0c31a40) was given an
+ideal capacitor from each op-amp output to ground, to see how much of the AMP term a narrower
+output band removes. The design itself was not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load a side
+     - Output noise, AMP
+     - AMP term at the coil
+     - Floor with the 67.8 uV tracked sample, S = 10.51 mV/uT
+   * - none
+     - 179 uV
+     - 359 uV
+     - 34.7 pT/rtHz
+   * - 4 pF
+     - 103 uV
+     - 207 uV
+     - 20.7 pT/rtHz
+   * - 8 pF
+     - 88 uV
+     - 175 uV
+     - 17.9 pT/rtHz
+
+About 6 pF a side on the outputs while FB is high would bring the floor under 20 pT/rtHz at
+tt. The next attempt draws it as kit MIM capacitors switched in by FB, and must show the
+integrator's phase margin, the AMP settling and the sense bench's loop at every corner with it.
