@@ -149,6 +149,11 @@ channel starts sensing at that tap.
      - 15
      - 1
      - No fall was seen within the line
+   * - RECAL only: no change of sign up to k = 14
+     - the previous tap
+     - 1
+     - The ring was too small against the detector's threshold, or none was seen, so the
+       channel keeps sensing at the tap it had
 
 The calibration trace below shows TAP and COMP through the sweep and the search in the
 channel bench at tt. The search keeps tap 2 after three pairs.
