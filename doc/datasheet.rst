@@ -686,3 +686,8 @@ A RECAL under a background that leaves a total field within about 6 uT of zero c
 wrong tap without CAL_FAIL, in up to 24 % of seeded model runs at -12 uT. After a MANUAL skip
 the zero-field error settles over about ten frames. The whole CI takes longer than its 45
 minutes. All of these stand in ``signoff/pending``.
+
+While sensing, OCK stays high, so the op-amp's switched-capacitor common-mode feedback is not
+refreshed and C0 is not sampled again. Both hold their charge through the benches' tens of
+microseconds. Over longer sensing their leakage is not simulated, and a periodic RECAL
+refreshes both.
