@@ -89,8 +89,9 @@ Operating conditions
        coil resistance, 10 mV of ring for a 50 mA edge for each uT of field at the wire,
        and a coil constant beta of 0.1 uT per uA
    * - Field
-     - +-50 uT while sensing. The search needs a field of 10 uT or more at the head, which
-       the benches apply while FB is low
+     - +-50 uT while sensing. The search needs the 10 uT calibration field at the head,
+       which the benches apply while FB is low. A larger field during a search can end it
+       at a wrong tap without CAL_FAIL, or see no fall (see Limitations)
    * - Corners simulated
      - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V,
        70 C, low R and C)
@@ -197,6 +198,11 @@ decision is 0 it steps while COMP is 0 and keeps tap k at the first COMP of 1. I
 of sign is seen by tap 15 it keeps the previous tap and sets CAL_FAIL, and sensing resumes
 at that tap. RST_N restarts everything with the power-on rule.
 
+The backgrounds under which a RECAL search is shown to end at the right tap, in the logic
+bench's cases and in seeded runs of the model, come from the model, which scales the ring
+with the field and has no level-dependent threshold. On the transistors a total field well
+above the 10 uT calibration field can make the search fail, as Limitations describes.
+
 Performance
 -----------
 
@@ -245,7 +251,7 @@ Performance
      - 
      - 
      - transistors
-   * - Op-amp phase margin, calibration loops
+   * - Op-amp phase margin, calibration AMP and compensated HOLD
      - at least 55 deg
      - 90.0
      - 90.4
@@ -428,6 +434,13 @@ the detector rows, the model bench the model's own tap, the sense bench the sens
 coil_cds and fb_buffer decks their own rows, the logic bench the logic rows and the flow bench
 the slack and routing. The offset bench finds each sample's threshold within 0.5 mV by five
 decisions of a successive approximation.
+
+HOLD's first half, from mid-s1 until CMCLK adds the compensation at s2, runs at unity
+feedback without it and is not in the row of the calibration phase margin. Its margin is
+lower, and on the extracted op-amp, loaded as in the analog top, it falls below 55 degrees at
+tt and ff_hot. That was found by a run outside the project's benches: the opamp_ac deck
+prints this loop's margin as ``pm_hold_open_deg`` with the detector's own loads only, without
+the feedback buffer, R_fb and the coil, and no row judges it.
 
 The sense bench of that run printed the error field's move from the zero-field frames that
 precede the step (0.68, 0.96 and 0.65 %). After a MANUAL skip the zero-field error had not
@@ -636,7 +649,7 @@ deck and Magic's full rules and an LVS match.
      - Own row, tt / ss_cold / ff_hot
    * - ota
      - 260 x 309 um
-     - HOLD phase margin 98.9 / 103.4 / 99.7 deg
+     - phase margin in HOLD at unity feedback, CMCLK high, 98.9 / 103.4 / 99.7 deg
    * - comparator
      - 16.7 x 15.4 um
      - decision time at 1 mV 2.27 / 3.22 / 1.84 ns
@@ -682,10 +695,12 @@ The field noise floor is 34.7 to 36.6 pT/rtHz against the project's 20. The op-a
 above the integrator's loop bandwidth sets it (``runs/sense_noise.rst``). Without mismatch
 the detector's threshold is within 0.5 mV of zero at every corner at the channel's coil level,
 but at ss_cold it moves to -10.5 mV at a coil level of 150 mV (``runs/detector_offset.rst``).
-A RECAL under a background that leaves a total field within about 6 uT of zero can end at a
-wrong tap without CAL_FAIL, in up to 24 % of seeded model runs at -12 uT. After a MANUAL skip
-the zero-field error settles over about ten frames. The whole CI takes longer than its 45
-minutes. All of these stand in ``signoff/pending``.
+A search under a field larger than the 10 uT calibration field, at power-on or by RECAL under
+a background, can therefore fail, ss_cold first: it ends a tap or more late without
+CAL_FAIL, or sees no fall. A RECAL under a background that leaves a total field within about
+6 uT of zero can end at a wrong tap without CAL_FAIL, in up to 24 % of seeded model runs at
+-12 uT. After a MANUAL skip the zero-field error settles over about ten frames. The whole CI
+takes longer than its 45 minutes. All of these stand in ``signoff/pending``.
 
 While sensing, OCK stays high, so the op-amp's switched-capacitor common-mode feedback is not
 refreshed and C0 is not sampled again. Both hold their charge through the benches' tens of

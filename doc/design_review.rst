@@ -6,7 +6,8 @@ finding below gives the case that failed, its severity, the fix and the test or 
 that covers it now. Rows R1 to R10 come from the first review, rows S1 to S3 from the
 second, and rows D1 to D5 and T1 to T4 from the review of the first landing and of the
 plan for the corners and the drawn detector. Rows E1 to E8 come from a reading of the
-signed-off channel, and rows P1 to P6 from the review of the plan for the sensing loop.
+signed-off channel, rows P1 to P6 from the review of the plan for the sensing loop, and row
+F1 from a reading of the documents against the channel.
 The channel, sense, taps, opamp_ac, settling, startup, offset, noise, coil_cds and fb_buffer
 benches named here are entries of ``signoff/mi_channel.toml``.
 
@@ -43,7 +44,7 @@ benches named here are entries of ``signoff/mi_channel.toml``.
      - high
      - opamp_ac breaks every loop, HOLD and reset at unity feedback included, and
        holds the CMFB capacitors at their settled voltages.
-     - The three phase-margin rows, which judge every printed value.
+     - The three phase-margin rows, which judge every value printed under their names.
    * - R4
      - A magnitude printed a sample hides a large offset, and a static input misses
        the switch asymmetries that the pair does not cancel.
@@ -296,3 +297,9 @@ benches named here are entries of ``signoff/mi_channel.toml``.
        and the feedback buffer.
      - The project's row vout_droop. The logic bench's recalibration cases under -30, -10 and
        +30 uT of background. Row model_amplitude.
+   * - F1
+     - Documents promised a search under 10 uT or more, and a calibration phase margin
+       omitting HOLD's uncompensated first half.
+     - medium
+     - They promise the 10 uT field only and name the phases judged.
+     - No row judges either. See offset_systematic.

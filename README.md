@@ -35,7 +35,7 @@ Every figure here comes from one run of `make test` on a fresh clone of commit 8
 | Tap 0 ahead of the coil voltage's peak (`tap0_lead`) | at least 1 tap | 2.14 | 1.83 | 2.03 | transistors |
 | Tap step over 1.62 to 1.98 V and 0 to 70 C (`tap_step`) | 1.0 to 2.0 ns | 1.30 to 1.49 | 1.35 to 1.50 | 1.30 to 1.53 | transistors |
 | Tap step, 10 fixed-seed mismatch samples (`tap_step_mismatch`) | 1.0 to 2.0 ns | 1.21 to 1.61 |  |  | transistors |
-| Op-amp phase margin, calibration loops (`phase_margin_calibration`) | at least 55 deg | 90.0 | 90.4 | 89.9 | transistors |
+| Op-amp phase margin, calibration AMP and compensated HOLD (`phase_margin_calibration`) | at least 55 deg | 90.0 | 90.4 | 89.9 | transistors |
 | Op-amp phase margin, integrator loops (`phase_margin_integrator`) | at least 55 deg | 79.8 | 80.6 | 79.2 | transistors |
 | Common-mode loop phase margin (`phase_margin_common_mode`) | at least 55 deg | 97.4 | 96.0 | 98.6 | transistors |
 | HOLD crossover with its compensation over without it (`hold_compensation`) | at most 0.5 ratio | 0.38 | 0.38 | 0.37 | transistors |
@@ -67,13 +67,15 @@ Every figure here comes from one run of `make test` on a fresh clone of commit 8
 
 \* That run printed the error's move from the zero-field frames, 0.68, 0.96 and 0.65 %, while the zero-field error had not settled after a MANUAL skip. The figures in the table are the settled error itself, recomputed by the current `apposite_peak/sense.py` from the same run's sense tables.
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The sense bench then settles a +50 uT step to VOUT = 407 mV at tt (R_loop 814.6 ohm, 8.14 mV per uT, 0.4997 mA in the coil), with a per-frame loop gain of 0.55, 0.41 and 0.68 at tt, ss_cold and ff_hot. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints: the noise floor (34.7 to 36.6 pT/rtHz against 20), the detector's level-dependent offset at ss_cold, a recalibration under a background that nearly cancels the calibration field, the op-amp's twin orientation and the CI's 45 minutes.
+HOLD's first half, from mid-s1 until CMCLK adds the compensation at s2, runs at unity feedback without it and is not in `phase_margin_calibration`. Its margin is lower, and on the extracted op-amp, loaded as in the analog top, it falls below 55 degrees at tt and ff_hot. That was found by a run outside the project's benches: the opamp_ac deck prints this loop's margin as `pm_hold_open_deg` with the detector's own loads only, without the feedback buffer, R_fb and the coil, and no row judges it.
+
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The sense bench then settles a +50 uT step to VOUT = 407 mV at tt (R_loop 814.6 ohm, 8.14 mV per uT, 0.4997 mA in the coil), with a per-frame loop gain of 0.55, 0.41 and 0.68 at tt, ss_cold and ff_hot. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints: the noise floor (34.7 to 36.6 pT/rtHz against 20), the detector's level-dependent offset at ss_cold, which can make a search under more than the 10 uT calibration field fail, a recalibration under a background that nearly cancels the calibration field, the op-amp's twin orientation and the CI's 45 minutes.
 
 The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
 
 | Cell | Size | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota | 260 x 309 um | Phase margin in HOLD at unity feedback, at least 55 deg | 98.9 | 103.4 | 99.7 |
+| ota | 260 x 309 um | Phase margin in HOLD at unity feedback, CMCLK high, at least 55 deg | 98.9 | 103.4 | 99.7 |
 | comparator | 16.7 x 15.4 um | Decision time at 1 mV, at most 10 ns | 2.27 | 3.22 | 1.84 |
 | cap_bank | 159 x 279 um | Calibration gain C1/C2c as the summing node sees it, 3.96 to 4.04 | 3.987 | 3.989 | 3.986 |
 
