@@ -649,7 +649,7 @@ deck and Magic's full rules and an LVS match.
      - Own row, tt / ss_cold / ff_hot
    * - ota
      - 260 x 309 um
-     - phase margin in HOLD at unity feedback, CMCLK high, 98.9 / 103.4 / 99.7 deg
+     - phase margin in HOLD at unity feedback with CMCLK high 98.9 / 103.4 / 99.7 deg
    * - comparator
      - 16.7 x 15.4 um
      - decision time at 1 mV 2.27 / 3.22 / 1.84 ns
