@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reading and by arithmetic, an
 finding below gives the case that failed, its severity, the fix and the test or run
 that covers it now. Rows R1 to R10 come from the first review, rows S1 to S3 from the
 second, and rows D1 to D5 and T1 to T4 from the review of the first landing and of the
-plan for the corners and the drawn detector. Rows E1 to E8 come from a reading of the
+plan for the corners and the drawn detector. Rows E1 to E9 come from a reading of the
 signed-off channel, rows P1 to P6 from the review of the plan for the sensing loop, and row
 F1 from a reading of the documents against the channel.
 The channel, sense, taps, opamp_ac, settling, startup, offset, noise, coil_cds and fb_buffer
@@ -254,6 +254,14 @@ benches named here are entries of ``signoff/mi_channel.toml``.
        figure was not looked into.
      - ``channel_frames`` and ``channel_time_points``, ``sense_time_points``, and
        ``runs/cpu_time.rst``. The jitter figure at three corners in the datasheet.
+   * - E9
+     - The op-amp's layout script orders its channel tracks by a topological sort with a cycle
+       check and assigns trunks, which is a router inside one cell's script.
+     - medium
+     - Not mended yet. The script is to list its wires (net, layer, track) and draw them, split
+       by block as the schematic is, when it is rewritten with the other leaf cells' layouts.
+     - Listed in ``signoff/pending`` as ota_layout_wires. The mended script is to be read, and
+       the op-amp's DRC, LVS and own row are to stay as they are.
    * - P1
      - Full scale did not fit around VCML at beta 0.05 uT/uA.
      - high

@@ -69,7 +69,7 @@ Every figure here comes from one run of `make test` on a fresh clone of commit 8
 
 HOLD's first half, from mid-s1 until CMCLK adds the compensation at s2, runs at unity feedback without it and is not in `phase_margin_calibration`. Its margin is lower, and on the extracted op-amp, loaded as in the analog top, it falls below 55 degrees at tt and ff_hot. That was found by a run outside the project's benches: the opamp_ac deck prints this loop's margin as `pm_hold_open_deg` with the detector's own loads only, without the feedback buffer, R_fb and the coil, and no row judges it.
 
-At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The sense bench then settles a +50 uT step to VOUT = 407 mV at tt (R_loop 814.6 ohm, 8.14 mV per uT, 0.4997 mA in the coil), with a per-frame loop gain of 0.55, 0.41 and 0.68 at tt, ss_cold and ff_hot. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints: the noise floor (34.7 to 36.6 pT/rtHz against 20), the detector's level-dependent offset at ss_cold, which can make a search under more than the 10 uT calibration field fail, a recalibration under a background that nearly cancels the calibration field, the op-amp's twin orientation and the CI's 45 minutes.
+At every corner the sweep peaks at tap 2, the tap nearest the coil voltage's peak (4.72 ns after the wire current's edge at tt), and the search keeps tap 2. The sense bench then settles a +50 uT step to VOUT = 407 mV at tt (R_loop 814.6 ohm, 8.14 mV per uT, 0.4997 mA in the coil), with a per-frame loop gain of 0.55, 0.41 and 0.68 at tt, ss_cold and ff_hot. Rows not met and parts not built are listed with their reasons and best figures in `signoff/pending`, which `make test` prints: the noise floor (34.7 to 36.6 pT/rtHz against 20), the detector's level-dependent offset at ss_cold, which can make a search under more than the 10 uT calibration field fail, a recalibration under a background that nearly cancels the calibration field, the op-amp's twin orientation, the router inside the op-amp's layout script and the CI's 45 minutes.
 
 The drawn cells pass their own configurations (`signoff run signoff/ota.toml`, `signoff/comparator.toml`, `signoff/cap_bank.toml` in the same run), each with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match.
 
